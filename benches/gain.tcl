@@ -1,0 +1,82 @@
+# =============================================================================
+# gain.tcl -- gain against width code, rising edge on tap 7
+# =============================================================================
+
+source [file join [file dirname [file normalize [info script]]] lib channel.tcl]
+
+set context [bench::context]
+set vdd [dict get $context vdd]
+set tone 240e6
+set output 40e6
+set first 10e-9
+set settle 5e-9
+set window 25e-9
+set step [expr {$settle + $window}]
+set peak 0.1
+
+# -----------------------------------------------------------------------------
+# Runs
+# -----------------------------------------------------------------------------
+# The rising edge stays on code 7, so widths that share a falling tap differ
+# only in the falling coarse code and are stepped within one run.
+
+set runs {}
+for {set group 0} {$group < 8} {incr group} {
+    set steps {}
+    set widths {}
+    for {set width 8} {$width <= 32} {incr width} {
+        if {$width % 8 != $group} continue
+        set edges [gilt::edge_codes [expr {(7 + $width / 2) % 64}] $width]
+        if {[dict get $edges r] != 7} { error "width $width does not start on code 7" }
+        lappend steps [list [dict get $edges rise_coarse] [dict get $edges fall_coarse]]
+        lappend widths $width
+        set fall_tap [dict get $edges fall_tap]
+    }
+    lappend runs [dict create trim 0 rise_tap 7 fall_tap $fall_tap release [bench::release_time 2] \
+                      steps $steps widths $widths stop [expr {$first + [llength $steps] * $step}]]
+}
+set options [dict create title "gilt-null gain law" runs $runs nsteps 4 first $first step $step \
+                 stop [expr {$first + 4 * $step}] vdd $vdd tones [list $tone $peak] \
+                 saves {v(out_p) v(out_n) v(if_p) v(if_n) v(xdut.xrise.dclk_p) v(xdut.xfall.dclk_p)}]
+set session [bench::open_session $context gain [bench::deck $context $options]]
+
+lassign [bench::trim_search session $options] trim spans
+
+set widths {}
+set magnitudes {}
+foreach run $runs {
+    dict set run trim $trim
+    set record [bench::run_case session $run $options]
+    set times [gilt::column $record time]
+    set out {}
+    foreach p [gilt::column $record v(out_p)] n [gilt::column $record v(out_n)] { lappend out [expr {$p - $n}] }
+    set in {}
+    foreach p [gilt::column $record v(if_p)] n [gilt::column $record v(if_n)] { lappend in [expr {$p - $n}] }
+    set k 0
+    foreach width [dict get $run widths] {
+        set t0 [expr {$first + $k * $step + $settle}]
+        set t1 [expr {$t0 + $window}]
+        set gain [gilt::cdiv [gilt::dft $times $out $output $t0 $t1] [gilt::dft $times $in $tone $t0 $t1]]
+        lappend widths $width
+        lappend magnitudes [gilt::cabs $gain]
+        incr k
+    }
+}
+set seconds [bench::close_session session]
+
+# -----------------------------------------------------------------------------
+# Figures
+# -----------------------------------------------------------------------------
+
+lassign [gilt::sine_fit $widths $magnitudes] amplitude error
+set f [open [file join [dict get $context dir] gain.txt] w]
+puts $f "# w |G| law; trim $trim; fitted A $amplitude"
+foreach width $widths magnitude $magnitudes {
+    puts $f [format "%2d %.5f %.5f" $width $magnitude [expr {$amplitude * sin(acos(-1) * $width / 64.0)}]]
+}
+close $f
+
+bench::figure sine_error $error
+bench::figure amplitude $amplitude
+bench::figure trim_code $trim
+bench::figure run_seconds $seconds

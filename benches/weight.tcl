@@ -1,0 +1,74 @@
+# =============================================================================
+# weight.tcl -- complex weights of four settings, gain and power
+# =============================================================================
+
+source [file join [file dirname [file normalize [info script]]] lib channel.tcl]
+
+set context [bench::context]
+set vdd [dict get $context vdd]
+set settings {{0 32} {21 32} {42 20} {57 8}}
+set tone 220e6
+set output 20e6
+set first 20e-9
+set window 50e-9
+# 100 mV differential peak from the source
+set peak 0.1
+
+# -----------------------------------------------------------------------------
+# Runs
+# -----------------------------------------------------------------------------
+# Each setting after its own reset, so a divider that slips on release shows
+# as a weight error against the common phase.
+
+set runs {}
+foreach setting $settings {
+    set edges [gilt::edge_codes {*}$setting]
+    lappend runs [dict create trim 0 rise_tap [dict get $edges rise_tap] fall_tap [dict get $edges fall_tap] \
+                      release [bench::release_time 2] \
+                      steps [list [list [dict get $edges rise_coarse] [dict get $edges fall_coarse]]]]
+}
+set options [dict create title "gilt-null weights" runs $runs nsteps 1 first $first step $window \
+                 stop [expr {$first + $window}] vdd $vdd tones [list $tone $peak] \
+                 saves {v(out_p) v(out_n) v(if_p) v(if_n) i(vvdd) v(xdut.xrise.dclk_p) v(xdut.xfall.dclk_p)}]
+set session [bench::open_session $context weight [bench::deck $context $options]]
+
+lassign [bench::trim_search session $options] trim spans
+
+set gains {}
+set power 0.0
+foreach run $runs setting $settings {
+    dict set run trim $trim
+    set record [bench::run_case session $run $options]
+    set times [gilt::column $record time]
+    set out {}
+    foreach p [gilt::column $record v(out_p)] n [gilt::column $record v(out_n)] { lappend out [expr {$p - $n}] }
+    set in {}
+    foreach p [gilt::column $record v(if_p)] n [gilt::column $record v(if_n)] { lappend in [expr {$p - $n}] }
+    set t1 [expr {$first + $window}]
+    set gain [gilt::cdiv [gilt::dft $times $out $output $first $t1] [gilt::dft $times $in $tone $first $t1]]
+    lappend gains $gain
+    set power [expr {$power + [gilt::power_mw $times [gilt::column $record i(vvdd)] $vdd $first $t1] / [llength $settings]}]
+}
+set seconds [bench::close_session session]
+
+# -----------------------------------------------------------------------------
+# Figures
+# -----------------------------------------------------------------------------
+
+lassign [gilt::weight_fit $settings $gains] amplitude phase error
+set full {}
+foreach setting $settings gain $gains {
+    if {[lindex $setting 1] == 32} { lappend full [gilt::cabs $gain] }
+}
+set f [open [file join [dict get $context dir] weights.txt] w]
+puts $f "# p w |G| angle_deg; trim $trim; fitted A $amplitude, phase $phase"
+foreach setting $settings gain $gains {
+    puts $f [format "%2d %2d %.5f %8.2f" {*}$setting [gilt::cabs $gain] [expr {[gilt::carg $gain] * 180 / acos(-1)}]]
+}
+close $f
+
+bench::figure gain_db [expr {20 * log10([tcl::mathfunc::min {*}$full])}]
+bench::figure weight_error $error
+bench::figure power_mw $power
+bench::figure trim_code $trim
+bench::figure run_seconds $seconds

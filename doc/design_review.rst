@@ -1,0 +1,193 @@
+=====================================
+gilt-null channel design review table
+=====================================
+
+1. Scope
+========
+
+The channel plan was reviewed before design work by reviewers who had only the
+specification and the plan, and a second time on the revised plan. A further
+reading of the plan and the specification added three cases (S1 to S3). Each
+row below gives the failing case, its severity, the fix taken or the reason
+for none, and the test or run that covers it. Runs named here are defined in
+the sign-off configuration (signoff/gilt_null.toml) or the Makefile.
+
+2. First review
+===============
+
+The table lists the findings of the first review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 1
+     - A tap of two starved stages cannot reach 78 ps at ss_cold at any
+       current, so the span never reaches 625 ps.
+     - blocks phase_dnl, weighting
+     - One inverting starved stage per tap. A splitter after the tap mux makes
+       two complementary rails, swapped at odd taps.
+     - ``make span`` (span-need table), phase bench at ss_cold
+   * - 2
+     - The current a tap needs rises at ss_cold and falls at ff_hot, while a
+       beta-multiplier current moves the other way, so ss_cold needs a code
+       past 7.
+     - blocks phase_dnl at a corner
+     - The reference feeds the DAC from an output leg that tracks the
+       threshold and depends on R once. The picked code must lie in 1 to 6.
+     - ``make span``, phase bench (trim_code figure)
+   * - 3
+     - The trim residual moves the width by up to 7e, which leaves about
+       0.023 A of sine error against 0.02 A.
+     - risks gain_sine
+     - Budget 7e, keep every need in codes 2 to 6, NAND and chain offsets
+       within 5 ps. The gain bench holds the rising edge on tap 7.
+     - gain bench (gain_sine)
+   * - 4
+     - An odd width centres the pulse half a code late, so a complex fit
+       cannot come closer than 0.0245 A.
+     - blocks gain_sine as first written
+     - The gain row judges abs(G). The decoder and the model quantize odd
+       widths on the half-code grid.
+     - gain bench, tests sine-fit-* and weight-odd-width; decoder and model
+       tests when they are built
+   * - 5
+     - A 20 um switch has 35 to 69 ohm at ss_cold, leaving IIP3 near +8 dBm.
+     - risks iip3
+     - Switches of about 80 um each in fingers; the drive power budget raised
+       to 0.55 mW.
+     - iip3 bench at ss_cold, weight bench (power)
+   * - 6
+     - rst_n released before the bias settles starts the two dividers a clock
+       apart, so width 20 becomes 4.
+     - risks every row in use
+     - rst_n stays low until 3 us after vdd is final, stated in the datasheet.
+     - power-up run with clk running (not built yet, listed in
+       signoff/pending)
+   * - 7
+     - Channels reset through their own synchronizers can start a clock apart
+       and turn a weight by 90 degrees.
+     - blocks the array function
+     - rst_n is one synchronous net for the array, retimed by one flop per
+       channel. Tap and trim codes change only under reset.
+     - weight bench (one common phase over four resets)
+   * - 8
+     - One code per LO period with a reset for each tap needed 42 to 59
+       minutes of CI.
+     - risks the CI aim
+     - Sweeps by tap pair with a reset each, coarse codes stepped while
+       running, the width sweep at IF + 40 MHz.
+     - run_seconds figure of every bench, CI time in the README
+   * - 9
+     - A divider fault on unnamed phase wires can miss the null weights,
+       which use phases 3 and 6.
+     - risks the faults check
+     - The planted fault swaps phase wires 3 and 4 (nets ph3 and ph4).
+     - model_nulls fault, with the model (not built yet)
+   * - 10
+     - The DFT phase of lo_p - lo_n has the opposite sign of the mixer's
+       output phase, which would conjugate the weights.
+     - risks model_nulls
+     - Phase is minus the DFT phase.
+     - tests lo-phase-sign and weight-fit-conjugate; model_nulls later
+   * - 11
+     - The load and the gain reference were open, so conversion_gain could
+       pass or fail on a choice.
+     - risks conversion_gain
+     - Next stage 1 kohm of res_high_po per side to vcm, series filter
+       resistance within 150 ohm, gain referred to the if pins.
+     - weight bench (conversion_gain)
+   * - 12
+     - At w = 8 the quad passes 0.75 of the IF straight through.
+     - cosmetic
+     - The datasheet gives the feedthrough level.
+     - datasheet
+   * - 13
+     - The array pattern peaks near -18 degrees, not at 50 degrees.
+     - cosmetic
+     - The datasheet calls 50 degrees the steered direction.
+     - datasheet
+
+3. Review of the revised plan
+=============================
+
+The table lists the findings on the revised plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R1
+     - Two rails along both lines cost 1.4 to 2.0 mW and put the channel
+       near 3 mW.
+     - risks power
+     - One single-ended line per edge with a splitter after the tap mux.
+     - weight bench (power), bare-line power in ``make span``
+   * - R2
+     - A leg that depends on R twice, or an even sum, leaves the need past
+       code 7 at ss_cold.
+     - risks phase_dnl, gain_sine
+     - The DAC is fed by a leg that depends on R once and tracks the
+       threshold. Resistor corners are crossed against transistor corners.
+     - ``make span``, phase and gain benches
+   * - R3
+     - Unstarved keepers along a two-rail line bring Vdd into the need and can
+       latch at code 0.
+     - risks rows at crossings
+     - The only cross-coupled pair is in the splitter after the tap mux.
+     - ``make span`` at fast, cold, 1.98 V and code 0
+   * - R4
+     - The CPU table used the rate of 500 transistors.
+     - misses the CI aim
+     - Costed at 1.1 s per simulated ns, with CI stated near 45 minutes.
+     - run_seconds figures, CI time in the README
+
+4. Second reading of the plan
+=============================
+
+The table lists the cases found by a second reading. Each held for the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - S1
+     - The decoder has no ports, clock or reset. A decoder reset by rst_n
+       holds both taps at 0 and loads new taps after release, with the clock
+       running, so a runt pulse can slip a divider by 16 codes.
+     - risks every row in use
+     - The decoder gets its own reset and loads tap codes only while rst_n is
+       low, stable before release. The model fails on a tap change while
+       rst_n is high.
+     - decoder bench and model (not built yet, listed in signoff/pending)
+   * - S2
+     - A reference that never starts holds 95% of its own final value at
+       once, so the start-up row passes with no bias.
+     - blocks reference_startup as first written
+     - The startup bench takes the final value from a separate solution in
+       the live state and reports the whole remaining window when the ramped
+       current does not settle within 5% of it.
+     - startup bench, start-up leg fault
+   * - S3
+     - Only the bare line was planned at the crossings, so the start-up leg,
+       reset capture and IIP3 could fail there with every row met.
+     - risks rows at crossings
+     - Each block's shortest bench is run at the crossings before the corners
+       close.
+     - ``make span`` for the line; start-up, reset capture at taps 0 and 7,
+       and IIP3 at the crossings are listed in signoff/pending until run
