@@ -58,7 +58,7 @@ SIMDIR := $(BUILD)/signoff
 sim: netlist
 	signoff sim signoff/gilt_null.toml weight --corner tt
 	signoff sim signoff/gilt_null.toml gain --corner tt
-	signoff sim signoff/gilt_null.toml phase --corner tt
+	signoff sim signoff/gilt_null.toml phase --corner tt --samples 0
 	tclsh sim/plots.tcl $(SIMDIR)/gilt_null.sim.gain/spec/gain/tt/gain.txt \
 	    $(SIMDIR)/gilt_null.sim.phase/spec/phase/tt/phases.txt doc
 

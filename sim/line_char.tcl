@@ -94,10 +94,9 @@ XLINE   vddl vss clk vbn vbp sel2 sel1 sel0 dp dn gilt_delay_line
 CDP     dp      0       20f
 CDN     dn      0       20f
 
-* second line, clock held, as bias load
-XIDLE   vdd vss vss vbn vbp vss vss vss ip in gilt_delay_line
-CIP     ip      0       20f
-CIN     in      0       20f
+* gate load of the second line
+CBN     vbn     vss     0.2p
+CBP     vbp     vdd     0.3p
 
 .nodeset v(xref.n1)=0.6 v(xref.pg)=0.8 v(xref.sx)={vdd}
 }
@@ -110,19 +109,21 @@ CIN     in      0       20f
     foreach code $codes {
         foreach tap $taps {
             append text "alterparam code=$code\nalterparam tap=$tap\nreset\n"
-            append text "tran 2p 6.2n 0 10p\n"
-            append text "meas tran top max v(dp) from=2n to=6.2n\nlet half = top / 2\n"
-            append text "meas tran clk_rise when v(clk)=half rise=3\n"
-            append text "meas tran clk_fall when v(clk)=half fall=3\n"
+            append text "tran 2p 4.6n 0 10p\n"
+            append text "meas tran top max v(dp) from=1.5n to=4.6n\nlet half = top / 2\n"
+            append text "meas tran clk_rise when v(clk)=half rise=2\n"
+            append text "meas tran clk_fall when v(clk)=half fall=2\n"
             append text "meas tran p_rise when v(dp)=half rise=1 td=clk_rise\n"
             append text "meas tran n_fall when v(dn)=half fall=1 td=clk_rise\n"
             append text "meas tran p_fall when v(dp)=half fall=1 td=clk_fall\n"
             append text "meas tran n_rise when v(dn)=half rise=1 td=clk_fall\n"
-            append text "meas tran i_line avg i(VDDL) from=3.7n to=6.2n\n"
-            append text "meas tran i_bias avg i(VDD) from=3.7n to=6.2n\n"
-            append text "meas tran i_ref avg i(VMEAS) from=3.7n to=6.2n\n"
+            append text "meas tran clk_first when v(clk)=half rise=1\n"
+            append text "meas tran p_first when v(dp)=half rise=1\n"
+            append text "meas tran i_line avg i(VDDL) from=2.1n to=4.6n\n"
+            append text "meas tran i_bias avg i(VDD) from=2.1n to=4.6n\n"
+            append text "meas tran i_ref avg i(VMEAS) from=2.1n to=4.6n\n"
             append text "echo \"RUN $code $tap \$&clk_rise \$&clk_fall \$&p_rise \$&n_fall"
-            append text " \$&p_fall \$&n_rise \$&i_line \$&i_bias \$&i_ref \$&top\"\n"
+            append text " \$&p_fall \$&n_rise \$&i_line \$&i_bias \$&i_ref \$&top \$&clk_first \$&p_first\"\n"
             if {$stages && $tap == 0} {
                 for {set k 0} {$k < 8} {incr k} {
                     set in [expr {$k == 0 ? "xline.pre" : "xline.t[expr {$k - 1}]"}]
@@ -168,18 +169,14 @@ proc numbers {fields} {
     return 1
 }
 
-# Delay of a tap in ps, unwrapped against the previous tap of the sweep,
-# because a slow tap lands after the next clock edge.
-proc unwrap {raw previous steps} {
+# Delay of a tap in ps on the second clock edge, taken modulo the clock
+# period nearest to the delay of the first edge, because a slow tap lands
+# after the next clock edge. The line is static before the first edge, so
+# that delay is unambiguous.
+proc unwrap {raw first} {
     set period 1250.0
-    if {$previous eq ""} {
-        set lower 300.0
-    } else {
-        set lower [expr {$previous + 20.0 * $steps}]
-    }
-    while {$raw < $lower} { set raw [expr {$raw + $period}] }
-    while {$raw >= $lower + $period} { set raw [expr {$raw - $period}] }
-    return $raw
+    set turns [expr {round(($first - $raw) / $period)}]
+    return [expr {$raw + $turns * $period}]
 }
 
 # Returns a dict keyed by code with taps, delays, skews, powers and stages.
@@ -190,11 +187,12 @@ proc parse {lines vdd} {
         if {[string match "RUN *" $line]} {
             set f [lrange $line 1 end]
             lassign $f code tap
-            if {[llength $f] != 12 || ![numbers [lrange $f 2 end]]} { incr failures; continue }
-            lassign [lrange $f 2 end] clk_rise clk_fall p_rise n_fall p_fall n_rise i_line i_bias i_ref top
+            if {[llength $f] != 14 || ![numbers [lrange $f 2 end]]} { incr failures; continue }
+            lassign [lrange $f 2 end] clk_rise clk_fall p_rise n_fall p_fall n_rise i_line i_bias i_ref top clk_first p_first
             if {$top < 0.8 * $vdd || $i_ref < 1e-6} { incr failures; continue }
+            set first [expr {($p_first - $clk_first) * 1e12}]
             dict set result $code tap $tap [list \
-                [expr {($p_rise - $clk_rise) * 1e12}] \
+                [unwrap [expr {($p_rise - $clk_rise) * 1e12}] $first] \
                 [expr {($p_fall - $clk_fall) * 1e12}] \
                 [expr {($p_rise - $n_fall) * 1e12}] \
                 [expr {($p_fall - $n_rise) * 1e12}] \
@@ -217,8 +215,6 @@ proc parse {lines vdd} {
 # Summary of one code: unwrapped delays, span, steps and worst figures.
 proc summary {result code} {
     set delays {}
-    set previous ""
-    set last ""
     set skew 0.0
     set power 0.0
     set bias 0.0
@@ -227,11 +223,7 @@ proc summary {result code} {
     set taps [lsort -integer [dict keys [dict get $result $code tap]]]
     foreach tap $taps {
         lassign [dict get $result $code tap $tap] rise fall skew_rise skew_fall p b i
-        set steps [expr {$last eq "" ? 1 : $tap - $last}]
-        set rise [unwrap $rise $previous $steps]
         lappend delays $tap $rise
-        set previous $rise
-        set last $tap
         foreach s [list $skew_rise $skew_fall] {
             if {abs($s) > abs($skew)} { set skew $s }
         }

@@ -62,6 +62,11 @@ test dft-window-outside {a window past the record fails} -body {
     gilt::dft $t $v 200e6 5e-9 15e-9
 } -returnCodes error -match glob -result {*outside the record*}
 
+test dft-window-rounding {a window end a femtosecond past the record is read} -body {
+    lassign [tone 0.3 200e6 0 0 10e-9 5e-12] t v
+    format %.3f [gilt::cabs [gilt::dft $t $v 200e6 [expr {[lindex $t end] - 5e-9}] [expr {[lindex $t end] + 1e-15}]]]
+} -result 0.300
+
 test dft-lengths {unequal lists fail} -body {
     gilt::dft {0 1 2} {0 1} 1.0 0 2
 } -returnCodes error -match glob -result {*times against*}

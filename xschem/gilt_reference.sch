@@ -87,6 +87,12 @@ C {lab_pin.sym} 240 320 0 0 {name=l51 sig_type=std_logic lab=pg}
 C {lab_pin.sym} 280 290 0 0 {name=l52 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 280 320 0 0 {name=l53 sig_type=std_logic lab=vdd}
 T {output copy of the core pfet current} 240 360 0 0 0.15 0.15 {}
-C {iopin.sym} -300 -200 0 0 {name=p54 lab=vdd}
-C {iopin.sym} -300 -180 0 0 {name=p55 lab=vss}
-C {opin.sym} -300 -160 0 0 {name=p56 lab=iref}
+C {sky130_fd_pr/pfet_01v8.sym} 520 320 0 0 {name=MO3 model=pfet_01v8 spiceprefix=X  W=4.0 L=0.5 nf=1 mult=1}
+C {lab_pin.sym} 540 350 0 0 {name=l54 sig_type=std_logic lab=iref}
+C {lab_pin.sym} 500 320 0 0 {name=l55 sig_type=std_logic lab=pg}
+C {lab_pin.sym} 540 290 0 0 {name=l56 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 540 320 0 0 {name=l57 sig_type=std_logic lab=vdd}
+T {output copy of the core pfet current} 500 360 0 0 0.15 0.15 {}
+C {iopin.sym} -300 -200 0 0 {name=p58 lab=vdd}
+C {iopin.sym} -300 -180 0 0 {name=p59 lab=vss}
+C {opin.sym} -300 -160 0 0 {name=p60 lab=iref}

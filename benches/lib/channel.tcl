@@ -9,6 +9,10 @@ namespace eval bench {
     # first clk ramp starts here; edges are 40 ps
     variable clk_start  0.3125e-9
     variable bit_ramp   50e-12
+    # A 20 ps ceiling moved every LO edge of a 20 ns channel run by the same
+    # 2.6 ps against 10 ps, and edge differences by under 0.5 ps, in 0.56 of
+    # the time; the phase and width figures depend on differences only.
+    variable step_ceiling 20e-12
 }
 
 # -----------------------------------------------------------------------------
@@ -89,7 +93,7 @@ proc bench::pwl_bit {prefix bit nsteps first step} {
 # Deck
 # -----------------------------------------------------------------------------
 # options: title, runs, nsteps, first, step, stop, tones ({freq diff_peak}
-# pairs), saves, tmax, extra (lines before .control).
+# pairs), saves, tmax, extra (lines before the end).
 
 proc bench::deck {context options} {
     set root  [dict get $context root]
@@ -97,7 +101,6 @@ proc bench::deck {context options} {
     set nsteps [dict get $options nsteps]
     set first [dict get $options first]
     set step  [dict get $options step]
-    set tmax  [expr {[dict exists $options tmax] ? [dict get $options tmax] : 10e-12}]
     set lines {}
 
     lappend lines "* [dict get $options title]"
@@ -181,6 +184,9 @@ proc bench::deck {context options} {
 # is tied to the netlist: a trim search and the sweep it serves must share it.
 # ngspice reads commands from a pipe; each command is followed by an echo of a
 # marker so that its output can be told apart. Any error line voids the bench.
+# A gmin stepping that fails before another method succeeds is only a note,
+# but an operating point left to a transient start is an error, because it
+# leaves latches metastable.
 
 proc bench::open_session {context name text} {
     set dir [dict get $context dir]
@@ -218,7 +224,7 @@ proc bench::send {sessionVar command} {
         if {[string trim $line] eq $marker} {
             flush $log
             foreach entry $output {
-                if {[regexp -nocase {error|no such command|too small|singular|fatal|aborted|failed} $entry]} {
+                if {[regexp -nocase {^\s*(error|fatal)|no such command|too small|singular|aborted|source stepping failed|transient op} $entry]} {
                     error "ngspice: '[string trim $entry]' after '$command' (log [dict get $session dir])"
                 }
             }
@@ -236,7 +242,7 @@ proc bench::run_case {sessionVar run options} {
     set params [run_params $run [dict get $options nsteps]]
     foreach name [dict keys $params] { send session "alterparam $name=[dict get $params $name]" }
     send session "reset"
-    set tmax [expr {[dict exists $options tmax] ? [dict get $options tmax] : 10e-12}]
+    set tmax [expr {[dict exists $options tmax] ? [dict get $options tmax] : $bench::step_ceiling}]
     set stop [expr {[dict exists $run stop] ? [dict get $run stop] : [dict get $options stop]}]
     send session "tran 1p [format %.6g $stop] 0 [format %.6g $tmax]"
     set index [dict get $session runs]

@@ -61,7 +61,9 @@ proc gilt::dft {times values f t0 t1} {
     variable pi
     if {[llength $times] != [llength $values]} { error "dft: [llength $times] times against [llength $values] values" }
     if {$t1 <= $t0} { error "dft: empty window $t0 to $t1" }
-    if {[lindex $times 0] > $t0 || [lindex $times end] < $t1} {
+    # a femtosecond of rounding in the window's end is not a miss
+    set slack [expr {1e-6 * ($t1 - $t0)}]
+    if {[lindex $times 0] > $t0 + $slack || [lindex $times end] < $t1 - $slack} {
         error "dft: window $t0 to $t1 lies outside the record [lindex $times 0] to [lindex $times end]"
     }
 

@@ -1,0 +1,103 @@
+============================
+gilt-null design failure log
+============================
+
+1. Purpose
+==========
+
+Each failure met while the first cut of the channel was designed is kept here
+with its cause and fix. Figures are from schematic runs of the block
+characterisation scripts under sim/ unless a sign-off bench is named.
+
+2. Divider and reset retime
+===========================
+
+2.1 Dividers started on different clock edges
+---------------------------------------------
+
+The retime flop's clock-to-output delay was 619 ps at tt because its two
+output inverters had L = 0.5 um. A divider on tap 0 (d0 = 0.7 ns) then missed
+setup and started one clock after a divider on tap 7. Both inverters were
+returned to L = 0.15 um, which gives 309, 492 and 226 ps at tt, ss_cold and
+ff_hot. The flop must not become faster than this, because the late side of
+the capture window at ss_cold needs more than 247 ps plus the capture hold
+time.
+
+2.2 Ring output high time 53 ps short
+-------------------------------------
+
+With 0.84 um nfet and 1.68 um pfet stacks in the latches, the complement
+output fell first and the keeper pulled the true output up late. The stacks
+were changed to 0.5 um (nfet) and 2.5 um (pfet), which leaves +2.4 ps at tt.
+
+2.3 Tristate phase mux
+----------------------
+
+A tristate-inverter mux pulled its node up through a slow stacked pfet and
+added +27 ps (tt) and +80 ps (ss_cold) to the output high time. The mux was
+returned to an isolation inverter and a transmission gate per phase. A wider
+transmission-gate pfet (1.5 um) slowed the mux to 231 ps and turned the error
+to -19 ps at tt, so 0.84 um was kept.
+
+2.4 Output high time at ss_cold (open)
+--------------------------------------
+
+The selected phase stays high 22.7 ps too long at ss_cold (+3.0 ps at tt,
+-3.2 ps at ff_hot). The error adds directly to the LO pulse width. A shorter
+mux node (a two-level tree) or a latch and output inverter balanced for low
+supply is the likely fix. It is not made yet.
+
+2.5 Bench faults
+----------------
+
+The clock input power read 0.6 uW because a 40 ps ramp behind 50 ohm charges
+a gate almost without loss; the bench now reports Vdd times the mean absolute
+current over two, which is what a CMOS driver spends. At ss_cold, d0 + 547 ps
+exceeds one clock period and the line delay was read from the previous
+cycle's edge; the search now looks near the programmed delay. An unsaved
+vector made a ``let`` fail and ``wrdata`` wrote nothing; the bench now stops
+when a record or an edge is missing.
+
+3. Combiner, switch quad and output filter
+==========================================
+
+3.1 Pulse 40 ps wide
+--------------------
+
+The first combiner skewed its output driver (pfet 24 um, nfet 9 um) to force
+overlap of the switch drives, used a 6/2.6 um second stage and had a weak NAND
+pull-up. The pulse came out 40 ps wide with a -35 ps end-edge skew at tt. The
+stages were balanced (7.5/2.6 um and 24/11 um), the NAND resized (pfet
+1.75 um, nfet 1.15 um) and the deliberate skew removed.
+
+3.2 lo_n rising late at ss_cold
+-------------------------------
+
+Above vdd - Vtn the pass gate in the lo_n path rises through its pfet alone,
+which is weak at -40 C and 1.62 V, so lo_n rose 24 ps late. The pass-gate pfet
+was widened to 2.5 um with a minimum nfet, and cross-coupled keepers were
+added at both chain levels. +6.7 ps is left at ss_cold.
+
+3.3 Keepers on the drive outputs
+--------------------------------
+
+Keepers across lo_p and lo_n themselves raised the power and made the pulse
+23 ps short at ss_cold. They were removed.
+
+3.4 Pulse width at ss_cold (open)
+---------------------------------
+
+The pulse is 7.5 ps short at ss_cold against a 5 ps budget, +1.3 ps at tt and
++3.0 ps at ff_hot. The NAND's series nfet pull-down slows more at cold and low
+supply than its parallel pfet pull-up, and the spread over corners (10.5 ps)
+cannot be centred by sizing at tt. A NAND whose two edges track over corners
+is needed. It is not made yet.
+
+3.5 Coincident edges at w = 32
+------------------------------
+
+At w = 32 the falling path selects the same phase as the rising path, so both
+NAND inputs switch together and the pulse is 52 ps short at tt (85 ps at
+ss_cold). The gain cost at the peak of the sine law is negligible, but the
+pulse centre moves about 23 ps early (0.3 LSB) for the two full-scale null
+weights. The model must take this offset from block runs.
