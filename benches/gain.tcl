@@ -44,6 +44,7 @@ lassign [bench::trim_search session $options] trim spans
 
 set widths {}
 set magnitudes {}
+set from_source {}
 foreach run $runs {
     dict set run trim $trim
     set record [bench::run_case session $run $options]
@@ -59,6 +60,7 @@ foreach run $runs {
         set gain [gilt::cdiv [gilt::dft $times $out $output $t0 $t1] [gilt::dft $times $in $tone $t0 $t1]]
         lappend widths $width
         lappend magnitudes [gilt::cabs $gain]
+        lappend from_source [expr {[gilt::cabs [gilt::dft $times $out $output $t0 $t1]] / $peak}]
         incr k
     }
 }
@@ -69,6 +71,8 @@ set seconds [bench::close_session session]
 # -----------------------------------------------------------------------------
 
 lassign [gilt::sine_fit $widths $magnitudes] amplitude error
+# the if pins move with the width, so the law is also read against the source
+set source_error [lindex [gilt::sine_fit $widths $from_source] 1]
 set f [open [file join [dict get $context dir] gain.txt] w]
 puts $f "# w |G| law; trim $trim; fitted A $amplitude"
 foreach width $widths magnitude $magnitudes {
@@ -77,6 +81,7 @@ foreach width $widths magnitude $magnitudes {
 close $f
 
 bench::figure sine_error $error
+bench::figure sine_error_source $source_error
 bench::figure amplitude $amplitude
 bench::figure trim_code $trim
 bench::figure run_seconds $seconds

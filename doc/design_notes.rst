@@ -39,15 +39,44 @@ returned to an isolation inverter and a transmission gate per phase. A wider
 transmission-gate pfet (1.5 um) slowed the mux to 231 ps and turned the error
 to -19 ps at tt, so 0.84 um was kept.
 
-2.4 Output high time at ss_cold (open)
---------------------------------------
+2.4 Output high time at ss_cold
+-------------------------------
 
-The selected phase stays high 22.7 ps too long at ss_cold (+3.0 ps at tt,
--3.2 ps at ff_hot). The error adds directly to the LO pulse width. A shorter
-mux node (a two-level tree) or a latch and output inverter balanced for low
-supply is the likely fix. It is not made yet.
+The selected phase stayed high 22.7 ps too long at ss_cold (+3.0 ps at tt,
+-3.2 ps at ff_hot), and the error adds directly to the LO pulse width. The
+ring alone gives -22 ps at ss_cold; the first mux, an isolation inverter and a
+transmission gate per phase onto one node with a 70-device decoder, added
++45 ps. The mux was replaced by a three-level pass-gate tree switched directly
+by the coarse bits, with an inverter after each of the first two levels. The
+error is now -1.5 to -1.1 ps at ss_cold over the eight codes, and the divider
+has 148 devices instead of 182. Because the tree is balanced against the
+ring's own error, a change to the ring latch moves the ss_cold figure.
 
-2.5 Bench faults
+2.5 Three pass gates in series
+------------------------------
+
+A tree of three pass gates with no restoring stage gave +45 ps (tt) and
++148 ps (ss_cold) of high-time error, because each gate passes a high level
+more slowly than a low one and the errors add. An inverter after the first and
+second levels makes consecutive gates carry opposite polarities, so the errors
+cancel.
+
+2.6 Unequal select drive
+------------------------
+
+Each pass gate first had one gate on the coarse pin and the other on a
+minimum inverter, which shifted the high time by about 3 ps per select bit
+(mux spread 4.3 ps at tt, 7.0 ps at ss_cold). Both select polarities now come
+from equal inverters, and the spread is 0.2 to 0.45 ps.
+
+2.7 Smaller isolation inverters
+-------------------------------
+
+Isolation inverters of 0.42/0.9 um saved 3 to 10 uW but moved the ss_cold
+high time by 18 to 30 ps. They are 0.42/1.2 um, rebalanced with a 0.95 um pfet
+in the middle inverter of the tree.
+
+2.8 Bench faults
 ----------------
 
 The clock input power read 0.6 uW because a 40 ps ramp behind 50 ohm charges
@@ -84,14 +113,18 @@ added at both chain levels. +6.7 ps is left at ss_cold.
 Keepers across lo_p and lo_n themselves raised the power and made the pulse
 23 ps short at ss_cold. They were removed.
 
-3.4 Pulse width at ss_cold (open)
----------------------------------
+3.4 Pulse width at ss_cold
+--------------------------
 
-The pulse is 7.5 ps short at ss_cold against a 5 ps budget, +1.3 ps at tt and
-+3.0 ps at ff_hot. The NAND's series nfet pull-down slows more at cold and low
-supply than its parallel pfet pull-up, and the spread over corners (10.5 ps)
-cannot be centred by sizing at tt. A NAND whose two edges track over corners
-is needed. It is not made yet.
+The pulse was 7.5 ps short at ss_cold against a 5 ps budget, +1.3 ps at tt
+and +3.0 ps at ff_hot. Stage-by-stage widths showed that the NAND widens the
+pulse at ss_cold (+5.7 ps) and the first chain inverter (1.5/0.65 um driving
+about 10 um of gate) shortens it by 26.5 ps more at ss_cold than at tt. The
+first inverter was enlarged to 1.9/0.95 um, the lo_n pass gate to 3.2/0.6 um
+and the second-level keepers to 3/1.7 um. The distortion is now -0.2, +2.4
+and +2.3 ps at tt, ss_cold and ff_hot. A stronger first inverter alone moved
+lo_p 19 ps ahead of lo_n at ss_cold, and placing sa on top of both NAND stacks
+widened the pulse by 8 to 14 ps, so neither was kept.
 
 3.5 Coincident edges at w = 32
 ------------------------------

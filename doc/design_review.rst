@@ -191,3 +191,51 @@ The table lists the cases found by a second reading. Each held for the plan.
        close.
      - ``make span`` for the line; start-up, reset capture at taps 0 and 7,
        and IIP3 at the crossings are listed in signoff/pending until run
+
+5. Findings of the first cut
+============================
+
+The table lists faults in the plan that the first transistor-level cut
+showed. Figures are schematic, from the block characterisation scripts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - D1
+     - The stage's current-independent delay is 62 to 66 ps of the 78 ps at
+       ss_cold against about 35 ps at tt, so ss_cold needs about 1.8 times
+       the typical current and ff_hot 0.69 times, a 2.6 times spread against
+       the DAC's 2.08 times (the plan assumed +11% and -9%).
+     - blocks phase_dnl at ss_cold
+     - A lighter, faster stage and a reference leg that tracks the threshold
+       are needed together. Open where the span-need table shows codes
+       outside 1 to 6.
+     - ``make span``, phase bench at every corner
+   * - D2
+     - The voltage at the if pins changes with w by about 6%, because the
+       quad's input impedance depends on the LO duty. Referred to the if
+       pins, the gain departs from the sine law by 0.013 A with ideal edges.
+     - risks gain_sine
+     - None yet. The gain and weight benches refer to the if pins, as the
+       conversion gain does, and the gain bench also prints the error
+       referred to the source.
+     - gain bench
+   * - D3
+     - At w = 32 both NAND inputs switch together, so the pulse is 52 ps
+       short at tt and its centre 23 ps (0.3 LSB) early.
+     - risks model_nulls
+     - None in the circuit. The model takes the w = 32 offset from block
+       runs.
+     - model bench (not built yet)
+   * - D4
+     - The divider's fall-to-rise mismatch adds to the pulse width and has no
+       budget line (+22.7 ps at ss_cold in the first cut).
+     - risks gain_sine at ss_cold
+     - Budgeted with the NAND and chain offsets, 5 ps in all.
+     - gain bench at ss_cold

@@ -327,7 +327,8 @@ proc main_figures {corner data} {
     dict set r mux_fall_spread_ps [expr {[lindex $sorted end] - [lindex $sorted 0]}]
 
     # ring undisturbed by code changes
-    set edges [crossings $data v(xdiva.ph0) $half rise $first_a $stop]
+    # The window opens 50 ps early so that the first edge survives the round trip through ns.
+    set edges [crossings $data v(xdiva.ph0) $half rise [expr {$first_a - 0.05}] $stop]
     set jitter 0.0
     foreach a [lrange $edges 0 end-1] b [lrange $edges 1 end] {
         set error [expr {abs($b - $a - $lo) * 1000}]

@@ -8,6 +8,8 @@ T {Two NAND halves with swapped stack order give sa and sbn the same delay to na
 T {lo_p path: three inverters. lo_n path: pass gate and two inverters of the same sizes.} -600 -170 0 0 0.3 0.3 {}
 T {Cross-coupled keepers at both levels hold the two paths together across corners.} -600 -140 0 0 0.3 0.3 {}
 T {Crossings sit a little above mid-supply, near vcm plus the switch threshold, so there is no gap.} -600 -110 0 0 0.3 0.3 {}
+T {The first inverter drives about 10 um of gate, so it is sized for fast edges. A slow pos_1 node,} -600 -80 0 0 0.3 0.3 {}
+T {not the NAND stack, set most of the pulse-width shift at ss_cold.} -600 -50 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MPA1 model=pfet_01v8 spiceprefix=X  W=1.75 L=0.15 nf=1 mult=1}
 C {lab_pin.sym} 20 30 0 0 {name=l1 sig_type=std_logic lab=nand_out}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=sa}
@@ -37,7 +39,7 @@ C {lab_pin.sym} 1060 30 0 0 {name=l17 sig_type=std_logic lab=nand_out}
 C {lab_pin.sym} 1020 0 0 0 {name=l18 sig_type=std_logic lab=sbn}
 C {lab_pin.sym} 1060 -30 0 0 {name=l19 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1060 0 0 0 {name=l20 sig_type=std_logic lab=vdd}
-T {matches XMPA1} 1020 40 0 0 0.15 0.15 {}
+T {matches XMPA2} 1020 40 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1300 0 0 0 {name=MPB2 model=pfet_01v8 spiceprefix=X  W=1.75 L=0.15 nf=1 mult=1}
 C {lab_pin.sym} 1320 30 0 0 {name=l21 sig_type=std_logic lab=nand_out}
 C {lab_pin.sym} 1280 0 0 0 {name=l22 sig_type=std_logic lab=sa}
@@ -56,18 +58,18 @@ C {lab_pin.sym} 240 160 0 0 {name=l30 sig_type=std_logic lab=sa}
 C {lab_pin.sym} 280 190 0 0 {name=l31 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 280 160 0 0 {name=l32 sig_type=std_logic lab=vss}
 T {sa at the bottom in half B} 240 200 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 520 160 0 0 {name=MP1 model=pfet_01v8 spiceprefix=X  W=1.5 L=0.15 nf=1 mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} 520 160 0 0 {name=MP1 model=pfet_01v8 spiceprefix=X  W=1.9 L=0.15 nf=1 mult=1}
 C {lab_pin.sym} 540 190 0 0 {name=l33 sig_type=std_logic lab=pos_1}
 C {lab_pin.sym} 500 160 0 0 {name=l34 sig_type=std_logic lab=nand_out}
 C {lab_pin.sym} 540 130 0 0 {name=l35 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 540 160 0 0 {name=l36 sig_type=std_logic lab=vdd}
-T {first stage, small to keep nand_out light} 500 200 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 780 160 0 0 {name=MN1 model=nfet_01v8 spiceprefix=X  W=0.65 L=0.15 nf=1 mult=1}
+T {first stage, fanout near 4 keeps pos_1 fast, ratio sets equal pulse width at tt and ss_cold} 500 200 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 780 160 0 0 {name=MN1 model=nfet_01v8 spiceprefix=X  W=0.95 L=0.15 nf=1 mult=1}
 C {lab_pin.sym} 800 130 0 0 {name=l37 sig_type=std_logic lab=pos_1}
 C {lab_pin.sym} 760 160 0 0 {name=l38 sig_type=std_logic lab=nand_out}
 C {lab_pin.sym} 800 190 0 0 {name=l39 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 800 160 0 0 {name=l40 sig_type=std_logic lab=vss}
-T {first stage} 760 200 0 0 0.15 0.15 {}
+T {first stage, sized with XMP1} 760 200 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1040 160 0 0 {name=MP2 model=pfet_01v8 spiceprefix=X  W=7.5 L=0.15 nf=2 mult=1}
 C {lab_pin.sym} 1060 190 0 0 {name=l41 sig_type=std_logic lab=pos_2}
 C {lab_pin.sym} 1020 160 0 0 {name=l42 sig_type=std_logic lab=pos_1}
@@ -92,18 +94,18 @@ C {lab_pin.sym} 240 320 0 0 {name=l54 sig_type=std_logic lab=pos_2}
 C {lab_pin.sym} 280 350 0 0 {name=l55 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 280 320 0 0 {name=l56 sig_type=std_logic lab=vss}
 T {driver, ratio puts the crossing a little above mid-supply} 240 360 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 520 320 0 0 {name=MTP model=pfet_01v8 spiceprefix=X  W=2.5 L=0.15 nf=1 mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} 520 320 0 0 {name=MTP model=pfet_01v8 spiceprefix=X  W=3.2 L=0.15 nf=1 mult=1}
 C {lab_pin.sym} 540 350 0 0 {name=l57 sig_type=std_logic lab=neg_1}
 C {lab_pin.sym} 500 320 0 0 {name=l58 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 540 290 0 0 {name=l59 sig_type=std_logic lab=nand_out}
 C {lab_pin.sym} 540 320 0 0 {name=l60 sig_type=std_logic lab=vdd}
 T {pass gate replaces one inverter delay, wide p for the rising edge at ss_cold} 500 360 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 780 320 0 0 {name=MTN model=nfet_01v8 spiceprefix=X  W=0.42 L=0.15 nf=1 mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 780 320 0 0 {name=MTN model=nfet_01v8 spiceprefix=X  W=0.6 L=0.15 nf=1 mult=1}
 C {lab_pin.sym} 800 290 0 0 {name=l61 sig_type=std_logic lab=neg_1}
 C {lab_pin.sym} 760 320 0 0 {name=l62 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 800 350 0 0 {name=l63 sig_type=std_logic lab=nand_out}
 C {lab_pin.sym} 800 320 0 0 {name=l64 sig_type=std_logic lab=vss}
-T {pass gate, minimum n} 760 360 0 0 0.15 0.15 {}
+T {pass gate, n sized with the first stage so lo_n keeps in step with lo_p} 760 360 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1040 320 0 0 {name=MP5 model=pfet_01v8 spiceprefix=X  W=7.5 L=0.15 nf=2 mult=1}
 C {lab_pin.sym} 1060 350 0 0 {name=l65 sig_type=std_logic lab=neg_2}
 C {lab_pin.sym} 1020 320 0 0 {name=l66 sig_type=std_logic lab=neg_1}
@@ -152,25 +154,25 @@ C {lab_pin.sym} 1280 480 0 0 {name=l94 sig_type=std_logic lab=neg_1}
 C {lab_pin.sym} 1320 510 0 0 {name=l95 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1320 480 0 0 {name=l96 sig_type=std_logic lab=vss}
 T {matches XMKN1} 1280 520 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 640 0 0 {name=MKP3 model=pfet_01v8 spiceprefix=X  W=2 L=0.15 nf=1 mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} 0 640 0 0 {name=MKP3 model=pfet_01v8 spiceprefix=X  W=3 L=0.15 nf=1 mult=1}
 C {lab_pin.sym} 20 670 0 0 {name=l97 sig_type=std_logic lab=neg_2}
 C {lab_pin.sym} -20 640 0 0 {name=l98 sig_type=std_logic lab=pos_2}
 C {lab_pin.sym} 20 610 0 0 {name=l99 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 640 0 0 {name=l100 sig_type=std_logic lab=vdd}
-T {second-level keeper, about a quarter of the stage} -20 680 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 260 640 0 0 {name=MKN3 model=nfet_01v8 spiceprefix=X  W=1.15 L=0.15 nf=1 mult=1}
+T {second-level keeper, about 40% of the stage, holds lo_n in step with lo_p at ss_cold} -20 680 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 260 640 0 0 {name=MKN3 model=nfet_01v8 spiceprefix=X  W=1.7 L=0.15 nf=1 mult=1}
 C {lab_pin.sym} 280 610 0 0 {name=l101 sig_type=std_logic lab=neg_2}
 C {lab_pin.sym} 240 640 0 0 {name=l102 sig_type=std_logic lab=pos_2}
 C {lab_pin.sym} 280 670 0 0 {name=l103 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 280 640 0 0 {name=l104 sig_type=std_logic lab=vss}
-T {second-level keeper} 240 680 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 520 640 0 0 {name=MKP4 model=pfet_01v8 spiceprefix=X  W=2 L=0.15 nf=1 mult=1}
+T {second-level keeper, sized with XMKP3} 240 680 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 520 640 0 0 {name=MKP4 model=pfet_01v8 spiceprefix=X  W=3 L=0.15 nf=1 mult=1}
 C {lab_pin.sym} 540 670 0 0 {name=l105 sig_type=std_logic lab=pos_2}
 C {lab_pin.sym} 500 640 0 0 {name=l106 sig_type=std_logic lab=neg_2}
 C {lab_pin.sym} 540 610 0 0 {name=l107 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 540 640 0 0 {name=l108 sig_type=std_logic lab=vdd}
 T {matches XMKP3} 500 680 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 780 640 0 0 {name=MKN4 model=nfet_01v8 spiceprefix=X  W=1.15 L=0.15 nf=1 mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 780 640 0 0 {name=MKN4 model=nfet_01v8 spiceprefix=X  W=1.7 L=0.15 nf=1 mult=1}
 C {lab_pin.sym} 800 610 0 0 {name=l109 sig_type=std_logic lab=pos_2}
 C {lab_pin.sym} 760 640 0 0 {name=l110 sig_type=std_logic lab=neg_2}
 C {lab_pin.sym} 800 670 0 0 {name=l111 sig_type=std_logic lab=vss}

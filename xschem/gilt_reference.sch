@@ -4,8 +4,10 @@ K {}
 V {}
 S {}
 E {}
-T {gilt_reference: constant-gm core, start-up leg, output copies} -600 -200 0 0 0.3 0.3 {}
+T {gilt_reference: constant-gm core, start-up leg, V_GS/R output leg} -600 -200 0 0 0.3 0.3 {}
 T {iref is sourced into the span DAC diode.} -600 -170 0 0 0.3 0.3 {}
+T {MA, MC and MG form a loop that holds vg at the V_GS of MA, so iref is 2 V_GS(MA)/RV.} -600 -140 0 0 0.3 0.3 {}
+T {MA is a low-Vt device at the line switch length, so iref rises where the line is slow.} -600 -110 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 model=nfet_01v8 spiceprefix=X  W=4.0 L=1.0 nf=1 mult=1}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=n1}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=n1}
@@ -40,7 +42,7 @@ C {sky130_fd_pr/res_high_po.sym} 1300 0 0 0 {name=RS model=res_high_po spicepref
 C {lab_pin.sym} 1300 -30 0 0 {name=l21 sig_type=std_logic lab=ns}
 C {lab_pin.sym} 1300 30 0 0 {name=l22 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1280 0 0 0 {name=l23 sig_type=std_logic lab=vss}
-T {sets the core gm, about 5 uA at typical} 1280 40 0 0 0.15 0.15 {}
+T {sets the core gm} 1280 40 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 160 0 0 {name=M3 model=pfet_01v8 spiceprefix=X  W=4.0 L=0.5 nf=1 mult=1}
 C {lab_pin.sym} 20 190 0 0 {name=l24 sig_type=std_logic lab=pg}
 C {lab_pin.sym} -20 160 0 0 {name=l25 sig_type=std_logic lab=pg}
@@ -69,30 +71,57 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 160 0 0 {name=CS model=cap_mim_m3_1 spice
 C {lab_pin.sym} 1040 130 0 0 {name=l40 sig_type=std_logic lab=sx}
 C {lab_pin.sym} 1040 190 0 0 {name=l41 sig_type=std_logic lab=vss}
 T {holds sx low while the supply ramps} 1020 200 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 160 0 0 {name=MO0 model=pfet_01v8 spiceprefix=X  W=4.0 L=0.5 nf=1 mult=1}
-C {lab_pin.sym} 1320 190 0 0 {name=l42 sig_type=std_logic lab=iref}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 160 0 0 {name=MB model=pfet_01v8 spiceprefix=X  W=4.0 L=0.5 nf=1 mult=1}
+C {lab_pin.sym} 1320 190 0 0 {name=l42 sig_type=std_logic lab=vd}
 C {lab_pin.sym} 1280 160 0 0 {name=l43 sig_type=std_logic lab=pg}
 C {lab_pin.sym} 1320 130 0 0 {name=l44 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1320 160 0 0 {name=l45 sig_type=std_logic lab=vdd}
-T {output copy of the core pfet current} 1280 200 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 320 0 0 {name=MO1 model=pfet_01v8 spiceprefix=X  W=4.0 L=0.5 nf=1 mult=1}
-C {lab_pin.sym} 20 350 0 0 {name=l46 sig_type=std_logic lab=iref}
-C {lab_pin.sym} -20 320 0 0 {name=l47 sig_type=std_logic lab=pg}
-C {lab_pin.sym} 20 290 0 0 {name=l48 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 20 320 0 0 {name=l49 sig_type=std_logic lab=vdd}
-T {output copy of the core pfet current} -20 360 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 260 320 0 0 {name=MO2 model=pfet_01v8 spiceprefix=X  W=4.0 L=0.5 nf=1 mult=1}
-C {lab_pin.sym} 280 350 0 0 {name=l50 sig_type=std_logic lab=iref}
-C {lab_pin.sym} 240 320 0 0 {name=l51 sig_type=std_logic lab=pg}
-C {lab_pin.sym} 280 290 0 0 {name=l52 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 280 320 0 0 {name=l53 sig_type=std_logic lab=vdd}
-T {output copy of the core pfet current} 240 360 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 520 320 0 0 {name=MO3 model=pfet_01v8 spiceprefix=X  W=4.0 L=0.5 nf=1 mult=1}
-C {lab_pin.sym} 540 350 0 0 {name=l54 sig_type=std_logic lab=iref}
-C {lab_pin.sym} 500 320 0 0 {name=l55 sig_type=std_logic lab=pg}
-C {lab_pin.sym} 540 290 0 0 {name=l56 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 540 320 0 0 {name=l57 sig_type=std_logic lab=vdd}
-T {output copy of the core pfet current} 500 360 0 0 0.15 0.15 {}
-C {iopin.sym} -300 -200 0 0 {name=p58 lab=vdd}
-C {iopin.sym} -300 -180 0 0 {name=p59 lab=vss}
-C {opin.sym} -300 -160 0 0 {name=p60 lab=iref}
+T {biases MA with the core current} 1280 200 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 320 0 0 {name=MA model=nfet_01v8_lvt spiceprefix=X  W=4.0 L=0.15 nf=1 mult=1}
+C {lab_pin.sym} 20 290 0 0 {name=l46 sig_type=std_logic lab=vd}
+C {lab_pin.sym} -20 320 0 0 {name=l47 sig_type=std_logic lab=vg}
+C {lab_pin.sym} 20 350 0 0 {name=l48 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 320 0 0 {name=l49 sig_type=std_logic lab=vss}
+T {V_GS device, tracks the threshold of the line switches} -20 360 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 260 320 0 0 {name=CD model=cap_mim_m3_1 spiceprefix=X MF=1 W=25 L=25}
+C {lab_pin.sym} 260 290 0 0 {name=l50 sig_type=std_logic lab=vd}
+C {lab_pin.sym} 260 350 0 0 {name=l51 sig_type=std_logic lab=vss}
+T {dominant pole of the V_GS loop} 240 360 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 520 320 0 0 {name=MC model=nfet_01v8 spiceprefix=X  W=2.0 L=1.0 nf=1 mult=1}
+C {lab_pin.sym} 540 290 0 0 {name=l52 sig_type=std_logic lab=ve}
+C {lab_pin.sym} 500 320 0 0 {name=l53 sig_type=std_logic lab=vd}
+C {lab_pin.sym} 540 350 0 0 {name=l54 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 540 320 0 0 {name=l55 sig_type=std_logic lab=vss}
+T {loop amplifier, turns vd into the pfet drive} 500 360 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 780 320 0 0 {name=ME model=pfet_01v8 spiceprefix=X  W=8.0 L=0.5 nf=1 mult=1}
+C {lab_pin.sym} 800 350 0 0 {name=l56 sig_type=std_logic lab=ve}
+C {lab_pin.sym} 760 320 0 0 {name=l57 sig_type=std_logic lab=ve}
+C {lab_pin.sym} 800 290 0 0 {name=l58 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 800 320 0 0 {name=l59 sig_type=std_logic lab=vdd}
+T {loop pfet diode, keeps ve low impedance} 760 360 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 320 0 0 {name=MG model=pfet_01v8 spiceprefix=X  W=8.0 L=0.5 nf=1 mult=1}
+C {lab_pin.sym} 1060 350 0 0 {name=l60 sig_type=std_logic lab=vg}
+C {lab_pin.sym} 1020 320 0 0 {name=l61 sig_type=std_logic lab=ve}
+C {lab_pin.sym} 1060 290 0 0 {name=l62 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1060 320 0 0 {name=l63 sig_type=std_logic lab=vdd}
+T {drives RV to the V_GS of MA} 1020 360 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 1300 320 0 0 {name=RV model=res_high_po spiceprefix=X mult=1 W=0.35 L=79}
+C {lab_pin.sym} 1300 290 0 0 {name=l64 sig_type=std_logic lab=vg}
+C {lab_pin.sym} 1300 350 0 0 {name=l65 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1280 320 0 0 {name=l66 sig_type=std_logic lab=vss}
+T {V_GS/R resistor, sets the leg current} 1280 360 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 480 0 0 {name=MO0 model=pfet_01v8 spiceprefix=X  W=8.0 L=0.5 nf=1 mult=1}
+C {lab_pin.sym} 20 510 0 0 {name=l67 sig_type=std_logic lab=iref}
+C {lab_pin.sym} -20 480 0 0 {name=l68 sig_type=std_logic lab=ve}
+C {lab_pin.sym} 20 450 0 0 {name=l69 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 480 0 0 {name=l70 sig_type=std_logic lab=vdd}
+T {output copy of the V_GS/R current} -20 520 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 260 480 0 0 {name=MO1 model=pfet_01v8 spiceprefix=X  W=8.0 L=0.5 nf=1 mult=1}
+C {lab_pin.sym} 280 510 0 0 {name=l71 sig_type=std_logic lab=iref}
+C {lab_pin.sym} 240 480 0 0 {name=l72 sig_type=std_logic lab=ve}
+C {lab_pin.sym} 280 450 0 0 {name=l73 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 280 480 0 0 {name=l74 sig_type=std_logic lab=vdd}
+T {output copy of the V_GS/R current} 240 520 0 0 0.15 0.15 {}
+C {iopin.sym} -300 -200 0 0 {name=p75 lab=vdd}
+C {iopin.sym} -300 -180 0 0 {name=p76 lab=vss}
+C {opin.sym} -300 -160 0 0 {name=p77 lab=iref}

@@ -7,11 +7,11 @@ E {}
 T {gilt_span_dac: binary cascoded span DAC, line bias mirrors} -600 -200 0 0 0.3 0.3 {}
 T {iref is sunk. Output current is (13 + 2 trim) units of iref/10.} -600 -170 0 0 0.3 0.3 {}
 T {The cascode gate is iref itself, one resistor drop above the mirror gate.} -600 -140 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po.sym} 0 0 0 0 {name=RCAS model=res_high_po spiceprefix=X mult=1 W=0.35 L=25.0}
+C {sky130_fd_pr/res_high_po.sym} 0 0 0 0 {name=RCAS model=res_high_po spiceprefix=X mult=1 W=0.35 L=8}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 sig_type=std_logic lab=iref}
 C {lab_pin.sym} 0 30 0 0 {name=l2 sig_type=std_logic lab=ng}
 C {lab_pin.sym} -20 0 0 0 {name=l3 sig_type=std_logic lab=vss}
-T {cascode gate drop, about 0.25 V at nominal iref} -20 40 0 0 0.15 0.15 {}
+T {cascode gate drop, about 0.1 V at 14 uA} -20 40 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 260 0 0 0 {name=MD0 model=nfet_01v8 spiceprefix=X  W=1.0 L=2.0 nf=1 mult=1}
 C {lab_pin.sym} 280 -30 0 0 {name=l4 sig_type=std_logic lab=ng}
 C {lab_pin.sym} 240 0 0 0 {name=l5 sig_type=std_logic lab=ng}
@@ -558,19 +558,19 @@ C {lab_pin.sym} 240 2400 0 0 {name=l365 sig_type=std_logic lab=trim[2]}
 C {lab_pin.sym} 280 2430 0 0 {name=l366 sig_type=std_logic lab=dc26}
 C {lab_pin.sym} 280 2400 0 0 {name=l367 sig_type=std_logic lab=vss}
 T {trim bit 2 unit, switch} 240 2440 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 520 2400 0 0 {name=MPD model=pfet_01v8 spiceprefix=X  W=2.0 L=0.15 nf=1 mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} 520 2400 0 0 {name=MPD model=pfet_01v8 spiceprefix=X  W=4.0 L=0.3 nf=1 mult=1}
 C {lab_pin.sym} 540 2430 0 0 {name=l368 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 500 2400 0 0 {name=l369 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 540 2370 0 0 {name=l370 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 540 2400 0 0 {name=l371 sig_type=std_logic lab=vdd}
 T {vbp diode, L matches the line headers} 500 2440 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 780 2400 0 0 {name=MPM model=pfet_01v8 spiceprefix=X  W=2.0 L=0.15 nf=1 mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} 780 2400 0 0 {name=MPM model=pfet_01v8 spiceprefix=X  W=4.0 L=0.3 nf=1 mult=1}
 C {lab_pin.sym} 800 2430 0 0 {name=l372 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 760 2400 0 0 {name=l373 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 800 2370 0 0 {name=l374 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 800 2400 0 0 {name=l375 sig_type=std_logic lab=vdd}
 T {copies the span current to the vbn diode} 760 2440 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 2400 0 0 {name=MND model=nfet_01v8 spiceprefix=X  W=1.0 L=0.15 nf=1 mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 2400 0 0 {name=MND model=nfet_01v8 spiceprefix=X  W=2.0 L=0.3 nf=1 mult=1}
 C {lab_pin.sym} 1060 2370 0 0 {name=l376 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 1020 2400 0 0 {name=l377 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 1060 2430 0 0 {name=l378 sig_type=std_logic lab=vss}
