@@ -105,7 +105,7 @@ C {lab_pin.sym} 1020 320 0 0 {name=l61 sig_type=std_logic lab=ve}
 C {lab_pin.sym} 1060 290 0 0 {name=l62 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1060 320 0 0 {name=l63 sig_type=std_logic lab=vdd}
 T {drives RV to the V_GS of MA} 1020 360 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 1300 320 0 0 {name=RV model=res_high_po spiceprefix=X mult=1 W=0.35 L=79}
+C {sky130_fd_pr/res_high_po.sym} 1300 320 0 0 {name=RV model=res_high_po spiceprefix=X mult=1 W=0.35 L=84}
 C {lab_pin.sym} 1300 290 0 0 {name=l64 sig_type=std_logic lab=vg}
 C {lab_pin.sym} 1300 350 0 0 {name=l65 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1280 320 0 0 {name=l66 sig_type=std_logic lab=vss}
