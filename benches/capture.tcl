@@ -17,13 +17,7 @@ set window 15e-9
 # or early moves the width by 16 codes.
 
 set settings {{3 7} {11 9}}
-set runs {}
-foreach setting $settings {
-    set edges [gilt::edge_codes {*}$setting]
-    lappend runs [dict create trim 3 rise_tap [dict get $edges rise_tap] fall_tap [dict get $edges fall_tap] \
-                      release [bench::release_time 2] \
-                      steps [list [list [dict get $edges rise_coarse] [dict get $edges fall_coarse]]]]
-}
+set runs [lmap setting $settings { bench::setting_run $setting 3 }]
 set options [dict create title "gilt-null reset capture" runs $runs nsteps 1 first $first step $window \
                  stop [expr {$first + $window}] vdd $vdd saves {v(xdut.lo_p)}]
 set session [bench::open_session $context capture [bench::deck $context $options]]

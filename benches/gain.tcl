@@ -49,10 +49,8 @@ foreach run $runs {
     dict set run trim $trim
     set record [bench::run_case session $run $options]
     set times [gilt::column $record time]
-    set out {}
-    foreach p [gilt::column $record v(out_p)] n [gilt::column $record v(out_n)] { lappend out [expr {$p - $n}] }
-    set in {}
-    foreach p [gilt::column $record v(if_p)] n [gilt::column $record v(if_n)] { lappend in [expr {$p - $n}] }
+    set out [gilt::difference $record v(out_p) v(out_n)]
+    set in [gilt::difference $record v(if_p) v(if_n)]
     set k 0
     foreach width [dict get $run widths] {
         set t0 [expr {$first + $k * $step + $settle}]
@@ -75,7 +73,7 @@ lassign [gilt::sine_fit $widths $magnitudes] amplitude error
 set source_error [lindex [gilt::sine_fit $widths $from_source] 1]
 set f [open [file join [dict get $context dir] gain.txt] w]
 puts $f "# w |G| law; trim $trim; fitted A $amplitude"
-foreach width $widths magnitude $magnitudes {
+foreach {width magnitude} [lsort -integer -index 0 -stride 2 [concat {*}[lmap w $widths m $magnitudes {list $w $m}]]] {
     puts $f [format "%2d %.5f %.5f" $width $magnitude [expr {$amplitude * sin(acos(-1) * $width / 64.0)}]]
 }
 close $f

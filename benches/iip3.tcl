@@ -14,10 +14,7 @@ set window 250e-9
 set peak [expr {sqrt(2.0) * sqrt(4 * 100 * 1e-3 * pow(10, $pin_dbm / 10.0))}]
 
 # w = 32 puts both edges on tap 0, so no trim search is needed
-set edges [gilt::edge_codes 0 32]
-set run [dict create trim 3 rise_tap [dict get $edges rise_tap] fall_tap [dict get $edges fall_tap] \
-             release [bench::release_time 2] \
-             steps [list [list [dict get $edges rise_coarse] [dict get $edges fall_coarse]]]]
+set run [bench::setting_run {0 32} 3]
 set options [dict create title "gilt-null two-tone" runs [list $run] nsteps 1 first $first \
                  step $window stop [expr {$first + $window}] vdd $vdd \
                  tones [list 220e6 $peak 224e6 $peak] saves {v(out_p) v(out_n)} \
@@ -28,8 +25,7 @@ set record [bench::run_case session $run $options]
 set seconds [bench::close_session session]
 
 set times [gilt::column $record time]
-set out {}
-foreach p [gilt::column $record v(out_p)] n [gilt::column $record v(out_n)] { lappend out [expr {$p - $n}] }
+set out [gilt::difference $record v(out_p) v(out_n)]
 set t1 [expr {$first + $window}]
 foreach name {im3_low fund_low fund_high im3_high} freq {16e6 20e6 24e6 28e6} {
     set $name [gilt::cabs [gilt::dft $times $out $freq $first $t1]]

@@ -65,8 +65,7 @@ foreach run $runs {
     dict set run trim $trim
     set record [bench::run_case session $run $options]
     set times [gilt::column $record time]
-    set lo {}
-    foreach p [gilt::column $record v(xdut.lo_p)] n [gilt::column $record v(xdut.lo_n)] { lappend lo [expr {$p - $n}] }
+    set lo [gilt::difference $record v(xdut.lo_p) v(xdut.lo_n)]
     set k 0
     foreach p [dict get $run codes] {
         set t0 [expr {$first + $k * $step + ($step - $period)}]

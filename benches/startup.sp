@@ -18,7 +18,7 @@ CBN     vbn     vss     0.2p
 CBP     vbp     vdd     0.3p
 
 .nodeset v(xref.n1)=0.6 v(xref.pg)=0.8 v(xref.sx)={vdd}
-.save i(VMEAS) v(vdd)
+.save i(VMEAS) v(vdd) v(xref.sx)
 
 * ------------------------------------------------------------------------------
 * Live value, then the ramp
@@ -65,6 +65,13 @@ if fail = 0
     end
   end
 end
+* the start-up injector is off once its source-gate voltage is well under
+* a pfet threshold
+let vsg = v(vdd) - v(xref.sx)
+meas tran leg_vsg find vsg at=14u
+let leg_vsg_mv = leg_vsg * 1e3
+echo "leg_vsg_mv = $&leg_vsg_mv"
+
 let final_ua = final * 1e6
 echo "final_ua = $&final_ua"
 echo "delay_us = $&delay"

@@ -20,13 +20,7 @@ set peak 0.1
 # Each setting after its own reset, so a divider that slips on release shows
 # as a weight error against the common phase.
 
-set runs {}
-foreach setting $settings {
-    set edges [gilt::edge_codes {*}$setting]
-    lappend runs [dict create trim 0 rise_tap [dict get $edges rise_tap] fall_tap [dict get $edges fall_tap] \
-                      release [bench::release_time 2] \
-                      steps [list [list [dict get $edges rise_coarse] [dict get $edges fall_coarse]]]]
-}
+set runs [lmap setting $settings { bench::setting_run $setting 0 }]
 set options [dict create title "gilt-null weights" runs $runs nsteps 1 first $first step $window \
                  stop [expr {$first + $window}] vdd $vdd tones [list $tone $peak] \
                  saves {v(out_p) v(out_n) v(if_p) v(if_n) i(vvdd) v(xdut.xrise.dclk_p) v(xdut.xfall.dclk_p)}]
@@ -40,10 +34,8 @@ foreach run $runs setting $settings {
     dict set run trim $trim
     set record [bench::run_case session $run $options]
     set times [gilt::column $record time]
-    set out {}
-    foreach p [gilt::column $record v(out_p)] n [gilt::column $record v(out_n)] { lappend out [expr {$p - $n}] }
-    set in {}
-    foreach p [gilt::column $record v(if_p)] n [gilt::column $record v(if_n)] { lappend in [expr {$p - $n}] }
+    set out [gilt::difference $record v(out_p) v(out_n)]
+    set in [gilt::difference $record v(if_p) v(if_n)]
     set t1 [expr {$first + $window}]
     set gain [gilt::cdiv [gilt::dft $times $out $output $first $t1] [gilt::dft $times $in $tone $first $t1]]
     lappend gains $gain

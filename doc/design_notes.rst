@@ -134,3 +134,91 @@ NAND inputs switch together and the pulse is 52 ps short at tt (85 ps at
 ss_cold). The gain cost at the peak of the sine law is negligible, but the
 pulse centre moves about 23 ps early (0.3 LSB) for the two full-scale null
 weights. The model must take this offset from block runs.
+
+4. Reference, span DAC and delay line
+=====================================
+
+4.1 Tap mux with a four-high stack
+----------------------------------
+
+A NAND4/NOR2 tap mux made the tap delay depend on the input's position in the
+stack, by up to 90 ps between taps. A tristate mux onto one node loaded itself
+with about 17 fF of drains and took about 200 ps with slow edges. The mux is a
+symmetric NAND2/NOR2 tree with the half-stacks swapped.
+
+4.2 Odd and even steps
+----------------------
+
+Steps alternated by +-60 ps from a rise and fall imbalance in the mux, fixed
+with 1.6 um NAND pfets, and then by 21 ps from the stage itself, fixed by
+cutting the footer from 3.0 to 2.4 um. After the switch nfets became low-Vt
+devices the steps alternated 88/46 ps, because the tap gate trips off centre
+on slow ramps. A 0.63 um tap-gate pfet balances them. The balance is
+sensitive (0.5 um gives 88/46 ps, 1.0 um gives 43/108 ps) and must be
+rechecked under mismatch.
+
+4.3 Rail skew
+-------------
+
+The splitter's rails were skewed by +-8 ps by the output inverter's ratio. A
+p/n ratio of 2.3 brings them within 4 ps at tt and ff_hot; ss_cold still shows
+8.4 ps.
+
+4.4 Stage delay that no current removes
+---------------------------------------
+
+With L = 0.35 to 0.5 um headers and footers and 0.6/1.2 um switches, the
+stage took 94 ps at ss_cold at any current. With L = 0.15 um it took 62 to
+66 ps of the 78 ps, so ss_cold needed 1.8 times the typical current and the
+picked code left the range 1 to 6 at four of eight span-need points. The
+switch nfets are now nfet_01v8_lvt. Low-Vt pfets need L >= 0.35 um and raised
+the ss_cold need to 55 uA, so the pfets stay standard.
+
+4.5 Supply dependence of the line
+---------------------------------
+
+With L = 0.15 um headers and footers, drain-induced barrier lowering raised the
+line current at high supply, and at ff and 85 C the need rose 1.16 to 1.34
+times from 1.98 to 1.62 V. Headers and footers at L = 0.3 um remove this.
+L = 0.5 um ran out of headroom at ss_cold (span 742 ps at 55 uA).
+
+4.6 Output leg of the reference
+-------------------------------
+
+The first reference fed the DAC with copies of the constant-gm core current,
+which goes as 1/(mu R^2) and falls at cold, the wrong way for the need. A
+V_GS/R leg with a pfet diode stacked on an nfet ran out of headroom at
+ss_cold, where the pfet threshold is near 1 V. A resistor across the core
+diode made the core oscillate on the supply ramp and end at zero current. A
+pfet V_SG/R leg tracked too strongly at ff and left the line dependent on the
+supply. The leg now holds the V_GS of a low-Vt nfet across one res_high_po
+through a loop (nfet amplifier, pfet diode, pfet driving the resistor) biased
+by a copy of the core current, with a MIM capacitor as its dominant pole. The
+resistor appears once, no pfet diode is stacked on the nfet, and the leg is
+off whenever the core is off. The picked code now lies in 2 to 6 at every
+span-need point.
+
+4.7 DAC cascode headroom
+------------------------
+
+The cascode bias resistor dropped 0.68 V at 29 uA and pushed the output pfet
+into triode. It was shortened from L = 25 um to L = 8 um.
+
+4.8 Dummy stage
+---------------
+
+The dummy stage after tap 7 first drove nothing, so the last step was 10 ps
+long. It now drives a load stage and an idle copy of a tap gate, and the last
+step matches the others within 2 ps at tt.
+
+4.9 Start-up bench
+------------------
+
+A ``meas ... rise=last`` failed in the faulted run and would have voided the
+figure, so the last time below 95% is taken from a vector expression. Without
+the start-up leg, leakage starts the core near 1.7 V on the ramp at ff_hot,
+before the ramp ends, so the delay row is met there and the planted fault is
+caught at tt and ss_cold only. The bench also prints the supply at which the
+reference first reaches half its current (start_vdd), which shows the leg
+acting: 1.07, 1.23 and 0.94 V at tt, ss_cold and ff_hot with the leg, against
+the full supply (never) at tt and 1.72 V at ff_hot without it.

@@ -189,8 +189,8 @@ The table lists the cases found by a second reading. Each held for the plan.
      - risks rows at crossings
      - Each block's shortest bench is run at the crossings before the corners
        close.
-     - ``make span`` for the line; start-up, reset capture at taps 0 and 7,
-       and IIP3 at the crossings are listed in signoff/pending until run
+     - ``make span`` for the line; start-up and reset capture at taps 0 and
+       7 at seven points, IIP3 at slow, 85 C and 1.62 V (doc/crossings.rst)
 
 5. Findings of the first cut
 ============================

@@ -27,7 +27,7 @@ set ylabel "|G| (V/V)"
 set key left top
 set grid
 plot "$gain_file" using 1:2 with points pt 7 title "measured", \\
-     "$gain_file" using 1:3 with lines title "A sin(pi w/64), A fitted"
+     "$gain_file" using 1:3 smooth unique with lines title "A sin(pi w/64), A fitted"
 }]
 
 # -----------------------------------------------------------------------------
@@ -41,6 +41,8 @@ set title "Phase DNL at width code 20 (schematic, tt, phase bench, trimmed)"
 set xlabel "phase code p"
 set ylabel "DNL (LSB)"
 set yrange [-0.6:0.6]
+set xrange [0:63]
+set key bottom center
 set grid
 plot "$phase_file" using 1:3 with linespoints pt 7 ps 0.6 title "step p to p+1", \\
      0.5 with lines dt 2 lc rgb "red" title "limit", -0.5 with lines dt 2 lc rgb "red" notitle

@@ -157,55 +157,11 @@ proc need {values key deck} {
 # -----------------------------------------------------------------------------
 # Spectral helpers
 # -----------------------------------------------------------------------------
-# The DFT integrates the piecewise-linear product over the window, so the
-# uneven time steps of the simulator need no resampling.
+# Records and DFTs come from the project's measurement library.
 
-proc read_record {path} {
-    if {![file readable $path]} { error "record $path is missing" }
-    set f [open $path]
-    set lines [split [string trim [read $f]] \n]
-    close $f
-    if {[llength $lines] < 3} { error "record $path has fewer than two rows" }
+source [file join [file dirname [file dirname [file normalize [info script]]]] benches lib measure.tcl]
 
-    set names [regexp -all -inline {\S+} [lindex $lines 0]]
-    set columns [dict create]
-    foreach name $names { dict set columns $name {} }
-    foreach line [lrange $lines 1 end] {
-        set row [regexp -all -inline {\S+} $line]
-        if {[llength $row] != [llength $names]} { error "record $path has a short row" }
-        foreach name $names value $row { dict lappend columns $name $value }
-    }
-    return $columns
-}
-
-# Complex amplitude {re im} of A cos(2 pi f t + phi) over [t0, t1].
-proc dft {times values freq t0 t1} {
-    global pi
-    if {[lindex $times 0] > $t0 || [lindex $times end] < $t1} { error "dft window outside the record" }
-    set omega [expr {2.0 * $pi * $freq}]
-    set re 0.0
-    set im 0.0
-    set tp ""
-    foreach t $times v $values {
-        if {$tp ne "" && $t > $t0 && $tp < $t1 && $t > $tp} {
-            set ta [expr {max($tp, $t0)}]
-            set tb [expr {min($t, $t1)}]
-            set slope [expr {($v - $vp) / ($t - $tp)}]
-            set va [expr {$vp + $slope * ($ta - $tp)}]
-            set vb [expr {$vp + $slope * ($tb - $tp)}]
-            set half [expr {($tb - $ta) / 2.0}]
-            set re [expr {$re + $half * ($va * cos($omega * $ta) + $vb * cos($omega * $tb))}]
-            set im [expr {$im - $half * ($va * sin($omega * $ta) + $vb * sin($omega * $tb))}]
-        }
-        set tp $t
-        set vp $v
-    }
-    set scale [expr {2.0 / ($t1 - $t0)}]
-    return [list [expr {$re * $scale}] [expr {$im * $scale}]]
-}
-
-proc magnitude {z} { return [expr {hypot([lindex $z 0], [lindex $z 1])}] }
-proc db {x}        { return [expr {20.0 * log10($x)}] }
+proc db {x} { return [expr {20.0 * log10($x)}] }
 
 # -----------------------------------------------------------------------------
 # Static quad: on-resistance and filter pole
@@ -308,12 +264,12 @@ proc gain_figures {corner width values} {
         set $key [need $values $key $deck]
     }
 
-    set record [read_record $deck.dat]
-    set times  [dict get $record time]
+    set record [gilt::read_record $deck.dat]
+    set times  [gilt::column $record time]
     set stop   [expr {$settle + $gain_span}]
-    set if_in  [magnitude [dft $times [dict get $record vi] $f_if $settle $stop]]
-    set base   [magnitude [dft $times [dict get $record vo] [expr {$f_if - $f_lo}] $settle $stop]]
-    set feed   [magnitude [dft $times [dict get $record vo] $f_if $settle $stop]]
+    set if_in  [gilt::cabs [gilt::dft $times [gilt::column $record vi] $f_if $settle $stop]]
+    set base   [gilt::cabs [gilt::dft $times [gilt::column $record vo] [expr {$f_if - $f_lo}] $settle $stop]]
+    set feed   [gilt::cabs [gilt::dft $times [gilt::column $record vo] $f_if $settle $stop]]
     set input  [expr {$sbn_fall - $sa_rise}]
     set emf    [expr {2.0 * [tone_amplitude $gain_dbm]}]
 
@@ -365,9 +321,9 @@ wrdata iip3_$corner.dat vo
 
 proc iip3_figures {corner values} {
     global settle iip3_span f_lo f_if f_if2 iip3_dbm
-    set record [read_record iip3_$corner.dat]
-    set times  [dict get $record time]
-    set vo     [dict get $record vo]
+    set record [gilt::read_record iip3_$corner.dat]
+    set times  [gilt::column $record time]
+    set vo     [gilt::column $record vo]
     set stop   [expr {$settle + $iip3_span}]
 
     set low      [expr {$f_if - $f_lo}]
@@ -375,7 +331,7 @@ proc iip3_figures {corner values} {
     set im3_low  [expr {2 * $low - $high}]
     set im3_high [expr {2 * $high - $low}]
     foreach name {low high im3_low im3_high} {
-        set level($name) [magnitude [dft $times $vo [set $name] $settle $stop]]
+        set level($name) [gilt::cabs [gilt::dft $times $vo [set $name] $settle $stop]]
     }
     set iip3_low  [expr {$iip3_dbm + [db [expr {$level(low) / $level(im3_low)}]] / 2}]
     set iip3_high [expr {$iip3_dbm + [db [expr {$level(high) / $level(im3_high)}]] / 2}]

@@ -286,6 +286,15 @@ test record-good {columns by name} -body {
     list [gilt::column $r time] [gilt::column $r V(b)]
 } -result {{0.000000000000e+00 1.000000000000e-09 2.000000000000e-09} {1.000000000000e+00 1.000000000000e+00 0.000000000000e+00}}
 
+test record-difference {a differential column, in order} -body {
+    set r [gilt::read_record [file join $cases record_good.txt]]
+    gilt::difference $r v(a) v(b)
+} -result {-1.0 -0.5 1.0}
+
+test record-difference-missing {a missing column fails} -body {
+    gilt::difference [gilt::read_record [file join $cases record_good.txt]] v(a) v(c)
+} -returnCodes error -match glob -result {*no column*}
+
 test record-missing {a missing record fails} -body {
     gilt::read_record [file join $cases no_such_record.txt]
 } -returnCodes error -match glob -result {*missing*}

@@ -52,6 +52,14 @@ proc bench::release_time {cycles} {
 # first + k * step while the dividers run; taps and trim change only between
 # runs, each of which starts from its own operating point under reset.
 
+# A run that holds one weight (p, w) after its own reset.
+proc bench::setting_run {setting trim} {
+    set edges [gilt::edge_codes {*}$setting]
+    return [dict create trim $trim rise_tap [dict get $edges rise_tap] fall_tap [dict get $edges fall_tap] \
+                release [release_time 2] \
+                steps [list [list [dict get $edges rise_coarse] [dict get $edges fall_coarse]]]]
+}
+
 proc bench::bits {value width} {
     set out {}
     for {set b [expr {$width - 1}]} {$b >= 0} {incr b -1} { lappend out [expr {($value >> $b) & 1}] }
@@ -111,6 +119,9 @@ proc bench::deck {context options} {
     lappend lines ""
     lappend lines "* KLU ran the channel 1.5 times faster than the default solver"
     lappend lines ".options klu"
+    lappend lines "* 10 Gohm from every node lets the operating point converge at ff_hot"
+    lappend lines "* without a transient start; all of them together leak under 0.2 uA"
+    lappend lines ".options rshunt=1e10"
     lappend lines ""
 
     # first run's values; later runs change them by alterparam

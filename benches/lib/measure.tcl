@@ -48,6 +48,13 @@ proc gilt::column {record name} {
     return [dict get $record $key]
 }
 
+# Differential signal a - b of two columns.
+proc gilt::difference {record a b} {
+    set out {}
+    foreach p [column $record $a] n [column $record $b] { lappend out [expr {$p - $n}] }
+    return $out
+}
+
 # -----------------------------------------------------------------------------
 # Spectral
 # -----------------------------------------------------------------------------

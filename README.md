@@ -22,11 +22,63 @@ constant-gm reference and a 3-bit span DAC bias the lines.
 
 ## 1 Results
 
-RESULTS_TABLE
+Table 1 gives the figures of the specification's rows. Every figure is from
+the schematic netlists (no layout is drawn yet), from one run of
+`signoff sim signoff/gilt_null.toml BENCH --corner CORNER` on the cells of this
+revision, with BENCH named in the last column. Figures in parentheses are
+measured at corners where the row does not apply.
 
-## 2 Set-up
+| Row | Limit | tt | ss_cold | ff_hot | Bench |
+|---|---|---|---|---|---|
+| conversion_gain (dB) | at least -7, tt | -4.00 | (-4.13) | (-3.91) | weight |
+| weighting (A) | at most 0.1 | 0.021 | 0.037 | 0.020 | weight |
+| power (mW) | at most 2.6, tt | 1.73 | (1.34) | (2.37) | weight |
+| phase_dnl (LSB) | at most 0.5 | 0.120 | 0.365 | 0.150 | phase |
+| phase_dnl_mismatch (LSB) | at most 0.75, 20 samples | 0.254 to 0.410 over samples 1 to 3 | | | phase, `--samples 3` |
+| gain_sine (A) | at most 0.02 | 0.0187 | GAIN_SS | GAIN_FF | gain |
+| iip3 (dBm) | at least 8 (stretch 14) | 18.6 | 11.7 | 20.6 | iip3 |
+| reference_startup (us) | at most 2 | 0 | 0 | 0 | startup |
+| trim code picked | 1 to 6 | 2 | 5 | 3 | phase |
+| model_nulls, model_agreement | | not built | | | |
 
-Two commands do all the work on a machine with the tools of section 3:
+The gain row is read against the voltage at the if pins, like the conversion
+gain. Against the source it is 0.0076 A at tt (figure sine_error_source). The
+untrimmed phase DNL (a reported row) and the 20 mismatch samples are measured
+by every CI run. The span-need table (doc/span_need.rst) gives the picked code
+at the corners and at crossings of the ranges, and doc/crossings.rst the
+start-up, reset-capture and IIP3 runs at those crossings.
+
+![Gain against width code](doc/gain_law.png)
+![Phase DNL at width code 20](doc/phase_sweep.png)
+
+The plots are from the tt runs of the gain and phase benches above.
+
+## 2 Ports and use
+
+The channel (spice/gilt_channel.spice) has the ports below. Digital inputs are
+static CMOS levels.
+
+| Port | Dir | Description |
+|---|---|---|
+| vdd, vss | supply | 1.62 to 1.98 V, -40 to 85 C |
+| clk | in | 800 MHz, 50% duty, shared by the array |
+| rst_n | in | active low, synchronous to the rising edge of clk, one net for every channel |
+| if_p, if_n | in | IF from a 100 ohm differential source at vcm (0.4 V) |
+| out_p, out_n | out | baseband into the next stage, 1 kohm of res_high_po per side to vcm |
+| rise_coarse[2:0], rise_tap[2:0] | in | rising-edge code r |
+| fall_coarse[2:0], fall_tap[2:0] | in | falling-edge code f |
+| trim[2:0] | in | span word |
+
+A weight (p, w) maps to r = (p - floor(w/2)) mod 64 and f = (r + w) mod 64,
+with rise_coarse = r[5:3], rise_tap = r[2:0], fall_coarse = (f[5:3] + 4) mod 8
+and fall_tap = f[2:0]. rst_n must stay low until the bias has settled, 3 us
+after vdd is final, or the two dividers can start a clock apart. Tap codes and
+the trim word may change only while rst_n is low. Coarse codes may change at
+any time and spoil at most one LO period.
+
+## 3 Set-up
+
+Two commands do all the work on a machine with the tools of section 4:
 
 | Command | What it does |
 |---|---|
@@ -37,7 +89,7 @@ Two commands do all the work on a machine with the tools of section 3:
 and `signoff sim sim/crossings.toml BENCH --corner POINT` runs a bench at a
 crossing of the specified ranges. Both lie outside CI.
 
-## 3 Tools
+## 4 Tools
 
 The project needs ngspice (45), xschem with the sky130A PDK under `PDK_ROOT`,
 Tcl 8.6 with tcltest, GNU make, patch, gnuplot (Debian package gnuplot-nox,
@@ -50,7 +102,7 @@ holds every unmet row and every part of the specification not built yet.
 `.ci/run` installs the Debian packages it uses, checks that the kit and the
 tools are present, and calls `make check`. CI_TIME
 
-## 4 Layout of the repository
+## 5 Layout of the repository
 
 The table lists where each part lives.
 
