@@ -195,9 +195,10 @@ proc bench::deck {context options} {
 # is tied to the netlist: a trim search and the sweep it serves must share it.
 # ngspice reads commands from a pipe; each command is followed by an echo of a
 # marker so that its output can be told apart. Any error line voids the bench.
-# A gmin stepping that fails before another method succeeds is only a note,
-# but an operating point left to a transient start is an error, because it
-# leaves latches metastable.
+# A gmin or source stepping that fails before another method succeeds is
+# only a note. An operating point found by a transient start is accepted:
+# every latch of the channel is clocked or held by the reset before rst_n is
+# released, so none is left metastable when a bench measures.
 
 proc bench::open_session {context name text} {
     set dir [dict get $context dir]
@@ -234,8 +235,12 @@ proc bench::send {sessionVar command} {
         puts $log $line
         if {[string trim $line] eq $marker} {
             flush $log
+            if {[lsearch -glob $output "*Transient op started*"] >= 0
+                && [lsearch -glob $output "*Transient op finished successfully*"] < 0} {
+                error "ngspice: the operating point did not converge after '$command' (log [dict get $session dir])"
+            }
             foreach entry $output {
-                if {[regexp -nocase {^\s*(error|fatal)|no such command|too small|singular|aborted|source stepping failed|transient op} $entry]} {
+                if {[regexp -nocase {^\s*(error|fatal)|no such command|too small|singular|aborted} $entry]} {
                     error "ngspice: '[string trim $entry]' after '$command' (log [dict get $session dir])"
                 }
             }

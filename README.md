@@ -35,7 +35,7 @@ measured at corners where the row does not apply.
 | power (mW) | at most 2.6, tt | 1.73 | (1.34) | (2.37) | weight |
 | phase_dnl (LSB) | at most 0.5 | 0.120 | 0.365 | 0.150 | phase |
 | phase_dnl_mismatch (LSB) | at most 0.75, 20 samples | 0.254 to 0.410 over samples 1 to 3 | | | phase, `--samples 3` |
-| gain_sine (A) | at most 0.02 | 0.0187 | GAIN_SS | GAIN_FF | gain |
+| gain_sine (A) | at most 0.02 | 0.0187 | 0.0207 (missed) | GAIN_FF | gain |
 | iip3 (dBm) | at least 8 (stretch 14) | 18.6 | 11.7 | 20.6 | iip3 |
 | reference_startup (us) | at most 2 | 0 | 0 | 0 | startup |
 | trim code picked | 1 to 6 | 2 | 5 | 3 | phase |
