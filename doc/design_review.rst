@@ -239,3 +239,11 @@ showed. Figures are schematic, from the block characterisation scripts.
      - risks gain_sine at ss_cold
      - Budgeted with the NAND and chain offsets, 5 ps in all.
      - gain bench at ss_cold
+   * - D5
+     - Mismatch moves the span need at tt by up to two codes: 3 of the 20
+       mismatch samples pick code 0, outside the rule of codes 1 to 6, while
+       their phase DNL stays within 0.65 LSB.
+     - risks phase_dnl_mismatch
+     - None yet. The nominal need at tt sits at code 2, so it is to be
+       centred when the corners and mismatch are closed.
+     - phase bench (trim_code of each sample)

@@ -23,28 +23,34 @@ constant-gm reference and a 3-bit span DAC bias the lines.
 ## 1 Results
 
 Table 1 gives the figures of the specification's rows. Every figure is from
-the schematic netlists (no layout is drawn yet), from one run of
-`signoff sim signoff/gilt_null.toml BENCH --corner CORNER` on the cells of this
-revision, with BENCH named in the last column. Figures in parentheses are
-measured at corners where the row does not apply.
+the schematic netlists (no layout is drawn yet), from the last whole run of
+`signoff run signoff/gilt_null.toml` in CI on this design, with the bench
+named in the last column. Figures in parentheses are measured at corners where
+the row does not apply.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
 | conversion_gain (dB) | at least -7, tt | -4.00 | (-4.13) | (-3.91) | weight |
 | weighting (A) | at most 0.1 | 0.021 | 0.037 | 0.020 | weight |
 | power (mW) | at most 2.6, tt | 1.73 | (1.34) | (2.37) | weight |
-| phase_dnl (LSB) | at most 0.5 | 0.120 | 0.365 | 0.150 | phase |
-| phase_dnl_mismatch (LSB) | at most 0.75, 20 samples | 0.254 to 0.410 over samples 1 to 3 | | | phase, `--samples 3` |
-| gain_sine (A) | at most 0.02 | 0.0187 | 0.0207 (missed) | GAIN_FF | gain |
+| phase_dnl (LSB) | at most 0.5 | 0.121 | 0.365 | 0.150 | phase |
+| phase_dnl_mismatch (LSB) | at most 0.75, 20 samples | worst 0.644 (sample 7) | | | phase |
+| phase_dnl_untrimmed (LSB) | reported, trim code 3 | 0.255 | 0.553 | 0.150 | phase_untrimmed |
+| gain_sine (A) | at most 0.02 | 0.0187 | 0.0207 (missed) | 0.0165 | gain |
 | iip3 (dBm) | at least 8 (stretch 14) | 18.6 | 11.7 | 20.6 | iip3 |
-| reference_startup (us) | at most 2 | 0 | 0 | 0 | startup |
+| reference_startup (us) | at most 2 | 0 | 0 | 0 | startup (`signoff sim`, see below) |
 | trim code picked | 1 to 6 | 2 | 5 | 3 | phase |
 | model_nulls, model_agreement | | not built | | | |
 
+In that CI run the startup deck stopped at every corner with "gilt_reference
+has no schematic", because the configuration named the leaves by a netlist
+key; the key was changed to schematic, and the startup figures above come
+from `signoff sim signoff/gilt_null.toml startup --corner CORNER` runs on the
+same cells. The 20 mismatch samples picked trim codes 0 to 4.
+
 The gain row is read against the voltage at the if pins, like the conversion
 gain. Against the source it is 0.0076 A at tt (figure sine_error_source). The
-untrimmed phase DNL (a reported row) and the 20 mismatch samples are measured
-by every CI run. The span-need table (doc/span_need.rst) gives the picked code
+span-need table (doc/span_need.rst) gives the picked code
 at the corners and at crossings of the ranges, and doc/crossings.rst the
 start-up, reset-capture and IIP3 runs at those crossings.
 
@@ -100,7 +106,9 @@ OPEN means that everything that failed is listed in `signoff/pending`, which
 holds every unmet row and every part of the specification not built yet.
 
 `.ci/run` installs the Debian packages it uses, checks that the kit and the
-tools are present, and calls `make check`. CI_TIME
+tools are present, and calls `make check`. The last whole CI run took 72
+minutes on 8 cores, most of it the 23 runs of the phase bench (about 14
+minutes each) and the three gain runs (about 26 minutes each).
 
 ## 5 Layout of the repository
 
