@@ -55,10 +55,11 @@ foreach run $runs {
     foreach width [dict get $run widths] {
         set t0 [expr {$first + $k * $step + $settle}]
         set t1 [expr {$t0 + $window}]
-        set gain [gilt::cdiv [gilt::dft $times $out $output $t0 $t1] [gilt::dft $times $in $tone $t0 $t1]]
+        set product [gilt::dft $times $out $output $t0 $t1]
+        set gain [gilt::cdiv $product [gilt::dft $times $in $tone $t0 $t1]]
         lappend widths $width
         lappend magnitudes [gilt::cabs $gain]
-        lappend from_source [expr {[gilt::cabs [gilt::dft $times $out $output $t0 $t1]] / $peak}]
+        lappend from_source [expr {[gilt::cabs $product] / $peak}]
         incr k
     }
 }
