@@ -83,10 +83,10 @@ C {lab_pin.sym} -20 320 0 0 {name=l47 sig_type=std_logic lab=vg}
 C {lab_pin.sym} 20 350 0 0 {name=l48 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 320 0 0 {name=l49 sig_type=std_logic lab=vss}
 T {V_GS device, tracks the threshold of the line switches} -20 360 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 260 320 0 0 {name=CD model=cap_mim_m3_1 spiceprefix=X MF=1 W=25 L=25}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 260 320 0 0 {name=CD model=cap_mim_m3_1 spiceprefix=X MF=2 W=28 L=28}
 C {lab_pin.sym} 260 290 0 0 {name=l50 sig_type=std_logic lab=vd}
 C {lab_pin.sym} 260 350 0 0 {name=l51 sig_type=std_logic lab=vss}
-T {dominant pole of the V_GS loop} 240 360 0 0 0.15 0.15 {}
+T {dominant pole of the V_GS loop, two 28 um plates for 60 deg margin} 240 360 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 520 320 0 0 {name=MC model=nfet_01v8 spiceprefix=X  W=2.0 L=1.0 nf=1 mult=1}
 C {lab_pin.sym} 540 290 0 0 {name=l52 sig_type=std_logic lab=ve}
 C {lab_pin.sym} 500 320 0 0 {name=l53 sig_type=std_logic lab=vd}
@@ -125,3 +125,9 @@ T {output copy of the V_GS/R current} 240 520 0 0 0.15 0.15 {}
 C {iopin.sym} -300 -200 0 0 {name=p75 lab=vdd}
 C {iopin.sym} -300 -180 0 0 {name=p76 lab=vss}
 C {opin.sym} -300 -160 0 0 {name=p77 lab=iref}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 480 0 0 {name=MSB model=pfet_01v8_lvt spiceprefix=X  W=0.42 L=0.5 nf=1 mult=1}
+C {lab_pin.sym} 540 510 0 0 {name=l78 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 500 480 0 0 {name=l79 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 540 450 0 0 {name=l80 sig_type=std_logic lab=sx}
+C {lab_pin.sym} 540 480 0 0 {name=l81 sig_type=std_logic lab=vdd}
+T {bleed, empties CS when the supply is lost (low Vt for a low residual, narrow for low leakage)} 500 520 0 0 0.15 0.15 {}
