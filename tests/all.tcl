@@ -15,6 +15,11 @@ proc tcltest::cleanupTestsHook {} {
     set ::tally(Failed) $numTests(Failed)
 }
 
-runAllTests
+# runAllTests reports a file that fails to load without counting a failure,
+# so its own verdict is kept as well as the counts.
+set troubled [runAllTests]
 puts "tcltest: $::tally(Passed) passed, $::tally(Failed) failed"
-exit [expr {$::tally(Failed) > 0}]
+set tests_run [expr {$::tally(Passed) + $::tally(Failed)}]
+if {$tests_run == 0} { puts "tcltest: no test ran" }
+if {$troubled && $::tally(Failed) == 0} { puts "tcltest: a test file stopped with an error" }
+exit [expr {$troubled || $tests_run == 0}]
