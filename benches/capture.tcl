@@ -4,6 +4,7 @@
 
 source [file join [file dirname [file normalize [info script]]] lib channel.tcl]
 
+if {[llength [bench::accuracy $argv]]} { error "unknown arguments [bench::accuracy $argv]" }
 set context [bench::context]
 set vdd [dict get $context vdd]
 set first 15e-9
@@ -39,3 +40,4 @@ set seconds [bench::close_session session]
 
 bench::figure width_error_codes $worst
 bench::figure run_seconds $seconds
+bench::figure cpu_seconds [dict get $session cpu]

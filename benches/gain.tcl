@@ -4,6 +4,7 @@
 
 source [file join [file dirname [file normalize [info script]]] lib channel.tcl]
 
+if {[llength [bench::accuracy $argv]]} { error "unknown arguments [bench::accuracy $argv]" }
 set context [bench::context]
 set vdd [dict get $context vdd]
 set tone 240e6
@@ -36,30 +37,31 @@ for {set group 0} {$group < 8} {incr group} {
                       steps $steps widths $widths stop [expr {$first + [llength $steps] * $step}]]
 }
 set options [dict create title "gilt-null gain law" runs $runs nsteps 4 first $first step $step \
-                 stop [expr {$first + 4 * $step}] vdd $vdd tones [list $tone $peak] \
-                 saves {v(out_p) v(out_n) v(if_p) v(if_n) v(xdut.xrise.dclk_p) v(xdut.xfall.dclk_p)}]
+                 stop [expr {$first + 4 * $step}] vdd $vdd tones [list $tone $peak]]
+lassign [bench::source_nodes $options] source_p source_n
+dict set options saves [list v(out_p) v(out_n) v(if_p) v(if_n) v($source_p) v($source_n) \
+                            v(xdut.xrise.dclk_p) v(xdut.xfall.dclk_p)]
 set session [bench::open_session $context gain [bench::deck $context $options]]
 
 lassign [bench::trim_search session $options] trim spans
 
 set widths {}
 set magnitudes {}
-set from_source {}
+set pin_magnitudes {}
 foreach run $runs {
     dict set run trim $trim
     set record [bench::run_case session $run $options]
     set times [gilt::column $record time]
     set out [gilt::difference $record v(out_p) v(out_n)]
-    set in [gilt::difference $record v(if_p) v(if_n)]
+    set pins [gilt::difference $record v(if_p) v(if_n)]
+    set source [gilt::difference $record v($source_p) v($source_n)]
     set k 0
     foreach width [dict get $run widths] {
         set t0 [expr {$first + $k * $step + $settle}]
         set t1 [expr {$t0 + $window}]
-        set product [gilt::dft $times $out $output $t0 $t1]
-        set gain [gilt::cdiv $product [gilt::dft $times $in $tone $t0 $t1]]
         lappend widths $width
-        lappend magnitudes [gilt::cabs $gain]
-        lappend from_source [expr {[gilt::cabs $product] / $peak}]
+        lappend magnitudes [gilt::cabs [gilt::transfer $times $out $output $source $tone $t0 $t1]]
+        lappend pin_magnitudes [gilt::cabs [gilt::transfer $times $out $output $pins $tone $t0 $t1]]
         incr k
     }
 }
@@ -69,18 +71,24 @@ set seconds [bench::close_session session]
 # Figures
 # -----------------------------------------------------------------------------
 
+# The law is read against the source voltage, because an array sums the
+# antennas' sources and the quad's loading of the source is part of each
+# weight. The if-pin law is printed beside it.
 lassign [gilt::sine_fit $widths $magnitudes] amplitude error
-# the if pins move with the width, so the law is also read against the source
-set source_error [lindex [gilt::sine_fit $widths $from_source] 1]
+lassign [gilt::sine_fit $widths $pin_magnitudes] pin_amplitude pin_error
 set f [open [file join [dict get $context dir] gain.txt] w]
-puts $f "# w |G| law; trim $trim; fitted A $amplitude"
-foreach {width magnitude} [lsort -integer -index 0 -stride 2 [concat {*}[lmap w $widths m $magnitudes {list $w $m}]]] {
-    puts $f [format "%2d %.5f %.5f" $width $magnitude [expr {$amplitude * sin(acos(-1) * $width / 64.0)}]]
+puts $f "# w |G| law |G_pins|; gain from the source voltage; trim $trim; fitted A $amplitude"
+set rows [lsort -integer -index 0 [lmap w $widths m $magnitudes q $pin_magnitudes {list $w $m $q}]]
+foreach row $rows {
+    lassign $row width magnitude pin_magnitude
+    puts $f [format "%2d %.5f %.5f %.5f" $width $magnitude [expr {$amplitude * sin(acos(-1) * $width / 64.0)}] $pin_magnitude]
 }
 close $f
 
 bench::figure sine_error $error
-bench::figure sine_error_source $source_error
+bench::figure sine_error_pins $pin_error
 bench::figure amplitude $amplitude
+bench::figure amplitude_pins $pin_amplitude
 bench::figure trim_code $trim
 bench::figure run_seconds $seconds
+bench::figure cpu_seconds [dict get $session cpu]

@@ -4,6 +4,7 @@
 
 source [file join [file dirname [file normalize [info script]]] lib channel.tcl]
 
+if {[llength [bench::accuracy $argv]]} { error "unknown arguments [bench::accuracy $argv]" }
 set context [bench::context]
 set vdd [dict get $context vdd]
 set pin_dbm -10.0
@@ -34,3 +35,4 @@ foreach name {im3_low fund_low fund_high im3_high} freq {16e6 20e6 24e6 28e6} {
 bench::figure iip3_dbm [gilt::iip3_dbm $pin_dbm $fund_low $fund_high $im3_low $im3_high]
 bench::figure fund_db [expr {20 * log10(($fund_low + $fund_high) / 2)}]
 bench::figure run_seconds $seconds
+bench::figure cpu_seconds [dict get $session cpu]

@@ -5,7 +5,7 @@
 source [file join [file dirname [file normalize [info script]]] lib channel.tcl]
 
 set trim ""
-foreach {option value} $argv {
+foreach {option value} [bench::accuracy $argv] {
     switch -- $option {
         --trim  { set trim $value }
         default { error "unknown option $option" }
@@ -85,3 +85,4 @@ bench::figure dnl_lsb [gilt::worst_abs $dnl]
 bench::figure trim_code $trim
 bench::figure span_ps [dict get $spans $trim]
 bench::figure run_seconds $seconds
+bench::figure cpu_seconds [dict get $session cpu]

@@ -4,6 +4,7 @@
 
 source [file join [file dirname [file normalize [info script]]] lib channel.tcl]
 
+if {[llength [bench::accuracy $argv]]} { error "unknown arguments [bench::accuracy $argv]" }
 set context [bench::context]
 set vdd [dict get $context vdd]
 set settings {{0 32} {21 32} {42 20} {57 8}}
@@ -22,23 +23,25 @@ set peak 0.1
 
 set runs [lmap setting $settings { bench::setting_run $setting 0 }]
 set options [dict create title "gilt-null weights" runs $runs nsteps 1 first $first step $window \
-                 stop [expr {$first + $window}] vdd $vdd tones [list $tone $peak] \
-                 saves {v(out_p) v(out_n) v(if_p) v(if_n) i(vvdd) v(xdut.xrise.dclk_p) v(xdut.xfall.dclk_p)}]
+                 stop [expr {$first + $window}] vdd $vdd tones [list $tone $peak]]
+lassign [bench::source_nodes $options] source_p source_n
+dict set options saves [list v(out_p) v(out_n) v(if_p) v(if_n) v($source_p) v($source_n) i(vvdd) \
+                            v(xdut.xrise.dclk_p) v(xdut.xfall.dclk_p)]
 set session [bench::open_session $context weight [bench::deck $context $options]]
 
 lassign [bench::trim_search session $options] trim spans
 
 set gains {}
+set pin_gains {}
 set power 0.0
 foreach run $runs setting $settings {
     dict set run trim $trim
     set record [bench::run_case session $run $options]
     set times [gilt::column $record time]
     set out [gilt::difference $record v(out_p) v(out_n)]
-    set in [gilt::difference $record v(if_p) v(if_n)]
     set t1 [expr {$first + $window}]
-    set gain [gilt::cdiv [gilt::dft $times $out $output $first $t1] [gilt::dft $times $in $tone $first $t1]]
-    lappend gains $gain
+    lappend gains [gilt::transfer $times $out $output [gilt::difference $record v($source_p) v($source_n)] $tone $first $t1]
+    lappend pin_gains [gilt::transfer $times $out $output [gilt::difference $record v(if_p) v(if_n)] $tone $first $t1]
     set power [expr {$power + [gilt::power_mw $times [gilt::column $record i(vvdd)] $vdd $first $t1] / [llength $settings]}]
 }
 set seconds [bench::close_session session]
@@ -47,20 +50,25 @@ set seconds [bench::close_session session]
 # Figures
 # -----------------------------------------------------------------------------
 
+# Weights are read against the source voltage, the conversion gain against
+# the if pins.
 lassign [gilt::weight_fit $settings $gains] amplitude phase error
+set pin_error [lindex [gilt::weight_fit $settings $pin_gains] 2]
 set full {}
-foreach setting $settings gain $gains {
+foreach setting $settings gain $pin_gains {
     if {[lindex $setting 1] == 32} { lappend full [gilt::cabs $gain] }
 }
 set f [open [file join [dict get $context dir] weights.txt] w]
-puts $f "# p w |G| angle_deg; trim $trim; fitted A $amplitude, phase $phase"
-foreach setting $settings gain $gains {
-    puts $f [format "%2d %2d %.5f %8.2f" {*}$setting [gilt::cabs $gain] [expr {[gilt::carg $gain] * 180 / acos(-1)}]]
+puts $f "# p w |G| angle_deg |G_pins|; gain from the source voltage; trim $trim; fitted A $amplitude, phase $phase"
+foreach setting $settings gain $gains pin_gain $pin_gains {
+    puts $f [format "%2d %2d %.5f %8.2f %.5f" {*}$setting [gilt::cabs $gain] [expr {[gilt::carg $gain] * 180 / acos(-1)}] [gilt::cabs $pin_gain]]
 }
 close $f
 
 bench::figure gain_db [expr {20 * log10([tcl::mathfunc::min {*}$full])}]
 bench::figure weight_error $error
+bench::figure weight_error_pins $pin_error
 bench::figure power_mw $power
 bench::figure trim_code $trim
 bench::figure run_seconds $seconds
+bench::figure cpu_seconds [dict get $session cpu]

@@ -21,13 +21,14 @@ proc draw {script} {
 draw [subst -nocommands {
 set terminal pngcairo size 640,420 font ",10"
 set output "$out_dir/gain_law.png"
-set title "Conversion gain against width code (schematic, tt, gain bench)"
+set title "Gain against width code (schematic, tt, gain bench)"
 set xlabel "width code w"
 set ylabel "|G| (V/V)"
 set key left top
 set grid
-plot "$gain_file" using 1:2 with points pt 7 title "measured", \\
-     "$gain_file" using 1:3 smooth unique with lines title "A sin(pi w/64), A fitted"
+plot "$gain_file" using 1:2 with points pt 7 title "from the source voltage", \\
+     "$gain_file" using 1:3 smooth unique with lines title "A sin(pi w/64), A fitted", \\
+     "$gain_file" using 1:4 with points pt 6 title "from the if pins"
 }]
 
 # -----------------------------------------------------------------------------

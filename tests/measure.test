@@ -71,6 +71,31 @@ test dft-lengths {unequal lists fail} -body {
     gilt::dft {0 1 2} {0 1} 1.0 0 2
 } -returnCodes error -match glob -result {*times against*}
 
+test cdiv-sign {(1 + 2j) / (3 - 1j) is 0.1 + 0.7j} -body {
+    format "%.3f %.3f" {*}[gilt::cdiv {1 2} {3 -1}]
+} -result {0.100 0.700}
+
+test cdiv-zero {division by zero fails} -body {
+    gilt::cdiv {1 2} {0 0}
+} -returnCodes error -match glob -result {*zero complex*}
+
+test transfer-source {output over a source tone, phases subtracted} -body {
+    # 0.1 V at 220 MHz and 40 degrees in; 0.03 V at 20 MHz and 100 degrees out
+    lassign [tone 0.1 220e6 40 0 60e-9 5e-12] t source
+    lassign [tone 0.03 20e6 100 0 60e-9 5e-12] t2 out
+    set out [lmap x $t { expr {0.03 * cos(2*acos(-1)*20e6*$x + 100*acos(-1)/180.0)} }]
+    set g [gilt::transfer $t $out 20e6 $source 220e6 5e-9 55e-9]
+    format "%.3f %.2f" [gilt::cabs $g] [expr {[gilt::carg $g] * 180 / acos(-1)}]
+} -result {0.300 60.00}
+
+test transfer-source-against-pins {a pin at half the source reads twice the gain} -body {
+    lassign [tone 0.1 220e6 0 0 60e-9 5e-12] t source
+    set pins [lmap x $source { expr {$x / 2.0} }]
+    set out [lmap x $t { expr {0.03 * cos(2*acos(-1)*20e6*$x)} }]
+    format "%.3f %.3f" [gilt::cabs [gilt::transfer $t $out 20e6 $source 220e6 5e-9 55e-9]] \
+        [gilt::cabs [gilt::transfer $t $out 20e6 $pins 220e6 5e-9 55e-9]]
+} -result {0.300 0.600}
+
 # -----------------------------------------------------------------------------
 # LO phase
 # -----------------------------------------------------------------------------
@@ -188,6 +213,16 @@ test weight-fit-slipped-divider {a weight turned 90 degrees shows} -body {
     expr {[lindex [gilt::weight_fit $settings $g] 2] > 0.3}
 } -result 1
 
+test weight-fit-scale {the error is in units of the fitted A} -body {
+    # A = 0.5, one weight off by 0.01 in its real part: 0.0065 of distance
+    # from the fit, which is 0.0129 of the fitted A
+    set g {}
+    foreach s $settings { lappend g [gilt::cmul {0.5 0} [gilt::ideal_weight {*}$s]] }
+    lset g 0 0 [expr {[lindex $g 0 0] + 0.01}]
+    lassign [gilt::weight_fit $settings $g] a phase error
+    format "%.4f %.4f" $a $error
+} -result {0.5035 0.0129}
+
 test weight-odd-width {an odd width sits half a code later} -body {
     gilt::weight_angle 3 9
 } -result 19.6875
@@ -228,6 +263,10 @@ test crossings-sense {rising and falling edges are told apart} -body {
     list [gilt::crossings $t $v 0.5 rise] [gilt::crossings $t $v 0.5 fall]
 } -result {{0.5 2.5} {1.5 3.5}}
 
+test crossings-after-start {edges before the start time are left out} -body {
+    gilt::crossings {0 1 2 3 4 5 6} {0 1 0 1 0 1 0} 0.5 rise 2.2
+} -result {2.5 4.5}
+
 test delay-after {delay to the next signal edge} -body {
     set t {0 1 2 3 4 5}
     format %.2f [gilt::delay_after $t {0 1 1 1 1 1} {0 0 0 1 1 1} 0.5 0]
@@ -252,6 +291,53 @@ test trim-pick-reversed {order of entry does not matter} -body {
 test trim-pick-empty {no spans fails} -body {
     gilt::trim_pick {}
 } -returnCodes error -match glob -result {*no spans*}
+
+# spans of a line whose span falls 25 ps a code from start_ps at code 0
+proc falling_spans {start_ps} {
+    set spans {}
+    for {set code 0} {$code < 8} {incr code} { lappend spans $code [expr {$start_ps - 25.0 * $code}] }
+    return $spans
+}
+
+proc stub_span {spans code} {
+    lappend ::stub_codes $code
+    return [dict get $spans $code]
+}
+
+test trim-search-falling {a falling span picks the nearest code, bracket measured} -body {
+    set ::stub_codes {}
+    # target 546.875: code 5 gives 545, code 6 gives 520
+    lassign [gilt::trim_search [list stub_span [falling_spans 670.0]]] code spans
+    list $code [lsort -integer [dict keys $spans]]
+} -result {5 {3 4 5}}
+
+test trim-search-nearest-upper {the nearer code is kept when it is the upper one} -body {
+    # code 2 gives 560.0, code 3 gives 548.0
+    lindex [gilt::trim_search [list stub_span {0 700.0 1 640.0 2 560.0 3 548.0 4 500.0 5 480.0 6 460.0 7 440.0}]] 0
+} -result 3
+
+test trim-search-above {spans above the target at every code pick code 7} -body {
+    lindex [gilt::trim_search [list stub_span [falling_spans 900.0]]] 0
+} -result 7
+
+test trim-search-below {spans below the target at every code pick code 0} -body {
+    lindex [gilt::trim_search [list stub_span [falling_spans 500.0]]] 0
+} -result 0
+
+test trim-search-backwards {a span that steps backwards stops the search} -body {
+    # the carry from code 3 to 4 adds span instead of removing it
+    gilt::trim_search [list stub_span {0 700.0 1 650.0 2 600.0 3 560.0 4 570.0 5 530.0 6 500.0 7 480.0}]
+} -returnCodes error -match glob -result {*at code 4 is not below*}
+
+test trim-search-garbled {a measurement that is not a number fails} -body {
+    gilt::trim_search [list stub_span {0 a 1 b 2 c 3 d 4 e 5 f 6 g 7 h}]
+} -returnCodes error -match glob -result {*not a span*}
+
+test trim-monotonic-both-orders {a backward step is found at either end} -body {
+    set low  [catch {gilt::trim_monotonic {0 600.0 1 610.0 2 500.0}}]
+    set high [catch {gilt::trim_monotonic {0 600.0 1 550.0 2 560.0}}]
+    list $low $high
+} -result {1 1}
 
 # -----------------------------------------------------------------------------
 # Code mapping

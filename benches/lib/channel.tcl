@@ -13,6 +13,26 @@ namespace eval bench {
     # 2.6 ps against 10 ps, and edge differences by under 0.5 ps, in 0.56 of
     # the time; the phase and width figures depend on differences only.
     variable step_ceiling 20e-12
+    # relative tolerance of every run; empty keeps ngspice's own
+    variable reltol ""
+}
+
+# --reference runs a bench at a 5 ps step ceiling and reltol 1e-4, the
+# setting against which every speed-up of the benches is compared. Returns
+# the other arguments.
+proc bench::accuracy {arguments} {
+    variable step_ceiling
+    variable reltol
+    set rest {}
+    foreach argument $arguments {
+        if {$argument eq "--reference"} {
+            set step_ceiling 5e-12
+            set reltol 1e-4
+        } else {
+            lappend rest $argument
+        }
+    }
+    return $rest
 }
 
 # -----------------------------------------------------------------------------
@@ -97,6 +117,14 @@ proc bench::pwl_bit {prefix bit nsteps first step} {
     return "pwl([join $points { }])"
 }
 
+# The source voltage behind the 100 ohm source is read across the last tone
+# generators of each side, ahead of the two 50 ohm resistors.
+proc bench::source_nodes {options} {
+    set count [expr {[dict exists $options tones] ? [llength [dict get $options tones]] / 2 : 0}]
+    if {$count == 0} { return {vcm vcm} }
+    return [list ifp$count ifn$count]
+}
+
 # -----------------------------------------------------------------------------
 # Deck
 # -----------------------------------------------------------------------------
@@ -122,6 +150,7 @@ proc bench::deck {context options} {
     lappend lines "* 10 Gohm from every node lets the operating point converge at ff_hot"
     lappend lines "* without a transient start; all of them together leak under 0.2 uA"
     lappend lines ".options rshunt=1e10"
+    if {$bench::reltol ne ""} { lappend lines ".options reltol=$bench::reltol" }
     lappend lines ""
 
     # first run's values; later runs change them by alterparam
@@ -169,6 +198,7 @@ proc bench::deck {context options} {
         set np ifp$index
         set nn ifn$index
     }
+    if {[list $np $nn] ne [source_nodes $options]} { error "deck: source nodes $np $nn do not follow the tones" }
     lappend lines "rifp $np if_p 50"
     lappend lines "rifn $nn if_n 50"
     lappend lines ""
@@ -228,12 +258,14 @@ proc bench::send {sessionVar command} {
     set log [dict get $session log]
     dict incr session count
     set marker "@@gilt[dict get $session count]"
+    set sent [clock milliseconds]
     puts $pipe $command
     puts $pipe "echo $marker"
     set output {}
     while {[gets $pipe line] >= 0} {
         puts $log $line
         if {[string trim $line] eq $marker} {
+            puts $log [format "@@time %.3f s: %s" [expr {([clock milliseconds] - $sent) / 1000.0}] [string range $command 0 60]]
             flush $log
             if {[lsearch -glob $output "*Transient op started*"] >= 0
                 && [lsearch -glob $output "*Transient op finished successfully*"] < 0} {
@@ -260,7 +292,10 @@ proc bench::run_case {sessionVar run options} {
     send session "reset"
     set tmax [expr {[dict exists $options tmax] ? [dict get $options tmax] : $bench::step_ceiling}]
     set stop [expr {[dict exists $run stop] ? [dict get $run stop] : [dict get $options stop]}]
-    send session "tran 1p [format %.6g $stop] 0 [format %.6g $tmax]"
+    send session "tran 1p [format %.12g $stop] 0 [format %.6g $tmax]"
+    # time points and iterations go to the log, a measure of cost that does
+    # not depend on the machine's load
+    send session "rusage time totiter traniter tranpoints"
     set index [dict get $session runs]
     dict incr session runs
     set path [file join [dict get $session dir] run$index.txt]
@@ -269,8 +304,21 @@ proc bench::run_case {sessionVar run options} {
     return [gilt::read_record $path]
 }
 
+# CPU seconds of the simulator so far, from the kernel's account of its
+# process; the wall time of a run depends on what else the machine runs.
+proc bench::cpu_seconds {session} {
+    set stat [open /proc/[pid [dict get $session pipe]]/stat]
+    set fields [split [lindex [split [read $stat] )] end]]
+    close $stat
+    # utime and stime, fields 14 and 15 of the line, in clock ticks
+    return [expr {([lindex $fields 12] + [lindex $fields 13]) / 100.0}]
+}
+
+# Ends the session; returns its wall time and leaves the simulator's CPU
+# seconds in the session under cpu.
 proc bench::close_session {sessionVar} {
     upvar 1 $sessionVar session
+    dict set session cpu [cpu_seconds $session]
     catch {send session "quit"}
     catch {close [dict get $session pipe]}
     close [dict get $session log]
@@ -314,23 +362,7 @@ proc bench::line_span {sessionVar options trim} {
     return [expr {$total / 2.0 * 1e12}]
 }
 
-# Span falls as the code rises; a bisection brackets seven codes and the
-# closer of the two bracketing codes is kept. Returns {code spans}.
 proc bench::trim_search {sessionVar options} {
     upvar 1 $sessionVar session
-    set target [expr {7 * $gilt::code_ps}]
-    set spans [dict create]
-    set low 0
-    set high 7
-    while {$high - $low > 1} {
-        set middle [expr {($low + $high) / 2}]
-        set span [line_span session $options $middle]
-        dict set spans $middle $span
-        if {$span > $target} { set low $middle } else { set high $middle }
-    }
-    foreach code [list $low $high] {
-        if {![dict exists $spans $code]} { dict set spans $code [line_span session $options $code] }
-    }
-    set bracket [dict create $low [dict get $spans $low] $high [dict get $spans $high]]
-    return [list [gilt::trim_pick $bracket] $spans]
+    return [gilt::trim_search [list bench::line_span session $options]]
 }

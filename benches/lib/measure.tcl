@@ -23,7 +23,8 @@ proc gilt::read_record {path} {
 
     set names [regexp -all -inline {\S+} [lindex $lines 0]]
     set width [llength $names]
-    set columns [lrepeat $width {}]
+    # one list per column, appended in place so the reader stays linear
+    for {set index 0} {$index < $width} {incr index} { set columns($index) {} }
     set row 1
     foreach line [lrange $lines 1 end] {
         incr row
@@ -32,13 +33,17 @@ proc gilt::read_record {path} {
         set index 0
         foreach value $values {
             if {![string is double -strict $value]} { error "record $path line $row: '$value' is not a number" }
-            lset columns $index [concat [lindex $columns $index] $value]
+            lappend columns($index) $value
             incr index
         }
     }
 
     set record [dict create]
-    foreach name $names column $columns { dict set record [string tolower $name] $column }
+    set index 0
+    foreach name $names {
+        dict set record [string tolower $name] $columns($index)
+        incr index
+    }
     return $record
 }
 
@@ -109,7 +114,7 @@ proc gilt::carg {z}   { lassign $z re im; return [expr {atan2($im, $re)}] }
 proc gilt::cmul {a b} { lassign $a ar ai; lassign $b br bi; return [list [expr {$ar*$br - $ai*$bi}] [expr {$ar*$bi + $ai*$br}]] }
 proc gilt::cdiv {a b} {
     lassign $a ar ai; lassign $b br bi
-    set d [expr {$br*$br + $bi*$bi}]
+    set d [expr {double($br*$br + $bi*$bi)}]
     if {$d == 0} { error "division by a zero complex value" }
     return [list [expr {($ar*$br + $ai*$bi) / $d}] [expr {($ai*$br - $ar*$bi) / $d}]]
 }
@@ -291,6 +296,58 @@ proc gilt::trim_pick {spans} {
         if {$best eq "" || $miss < $best_miss} { set best $code; set best_miss $miss }
     }
     return $best
+}
+
+# The span must fall as the code rises; a binary-weighted DAC under mismatch
+# can step backwards at a major carry, and a pick across such a step would be
+# wrong, so the search stops there.
+proc gilt::trim_monotonic {spans} {
+    set previous {}
+    foreach code [lsort -integer [dict keys $spans]] {
+        set span [dict get $spans $code]
+        if {$previous ne "" && $span >= $previous} {
+            error "trim: span [format %.1f $span] ps at code $code is not below [format %.1f $previous] ps at code $previous_code"
+        }
+        set previous $span
+        set previous_code $code
+    }
+}
+
+# measure: command prefix that returns the span in ps of a trim code, run in
+# the caller's frame. Codes are bisected, the ends of the bracket measured,
+# and the nearest of every measured code is picked. Returns {code spans}.
+proc gilt::trim_search {measure} {
+    variable code_ps
+    set target [expr {7 * $code_ps}]
+    set spans [dict create]
+    set low 0
+    set high 7
+    while {$high - $low > 1} {
+        set middle [expr {($low + $high) / 2}]
+        set span [uplevel 1 [list {*}$measure $middle]]
+        if {![string is double -strict $span]} { error "trim: code $middle gave '$span', not a span" }
+        dict set spans $middle $span
+        if {$span > $target} { set low $middle } else { set high $middle }
+    }
+    foreach code [list $low $high] {
+        if {![dict exists $spans $code]} {
+            set span [uplevel 1 [list {*}$measure $code]]
+            if {![string is double -strict $span]} { error "trim: code $code gave '$span', not a span" }
+            dict set spans $code $span
+        }
+    }
+    trim_monotonic $spans
+    return [list [trim_pick $spans] $spans]
+}
+
+# -----------------------------------------------------------------------------
+# Transfer
+# -----------------------------------------------------------------------------
+# Complex gain from a tone at f_in on one signal to its product at f_out on
+# another, over one window.
+
+proc gilt::transfer {times out f_out in f_in t0 t1} {
+    return [cdiv [dft $times $out $f_out $t0 $t1] [dft $times $in $f_in $t0 $t1]]
 }
 
 # -----------------------------------------------------------------------------
