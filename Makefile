@@ -4,6 +4,7 @@
 
 PDK_ROOT   ?= /opt/pdk
 PDK        ?= sky130A
+PYTHON_EXE ?= /opt/eda/bin/python3
 XSCHEMRC   := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 BUILD      := build
 CELLS      := gilt_reference gilt_span_dac gilt_delay_line gilt_divider \
@@ -13,7 +14,7 @@ CONFIGS    := $(wildcard signoff/*.toml)
 
 export PDK_ROOT PDK
 
-.PHONY: all netlist test check sim span clean
+.PHONY: all netlist layout layout-png test check sim tools powerup span clean
 
 all: netlist
 
@@ -30,6 +31,29 @@ $(BUILD)/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	    --tcl 'set top_is_subckt 1; set undo_type memory' -o $(BUILD)/xschem $<
 	@test -s $@ && grep -q '^\.subckt $*' $@ || { echo "netlist of $* is missing or empty"; rm -f $@; exit 1; }
+
+# -----------------------------------------------------------------------------
+# Layout
+# -----------------------------------------------------------------------------
+# Each drawn cell is one Magic script run in build/layout, where it saves
+# CELL.mag and writes CELL.gds. Magic exits 0 after a script error, so the old
+# GDS is removed first and a missing one fails the target.
+
+MAGICRC    := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+LAYOUTS    := $(patsubst layout/%.tcl,$(BUILD)/layout/%.gds,$(wildcard layout/gilt_*.tcl))
+
+layout: $(LAYOUTS)
+
+# pictures of the drawn cells for the documents
+layout-png: layout
+	$(PYTHON_EXE) layout/plot_layout.py $(BUILD)/layout/gilt_delay_line.gds doc/gilt_delay_line.png 400
+	$(PYTHON_EXE) layout/plot_layout.py $(BUILD)/layout/gilt_span_dac.gds doc/gilt_span_dac.png 1000
+
+$(BUILD)/layout/%.gds: layout/%.tcl
+	@mkdir -p $(BUILD)/layout
+	@rm -f $@
+	cd $(BUILD)/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) </dev/null
+	@test -s $@ || { echo "layout of $* was not written"; exit 1; }
 
 # -----------------------------------------------------------------------------
 # Tests and sign-off
@@ -52,15 +76,30 @@ check: netlist test
 # -----------------------------------------------------------------------------
 # Typical runs and plots
 # -----------------------------------------------------------------------------
+# The three typical runs go side by side, each with its own output folder.
 
-SIMDIR := $(BUILD)/signoff
+SIMDIR  := $(BUILD)/signoff
+SIMRUNS := weight gain phase
 
-sim: netlist
-	signoff sim signoff/gilt_null.toml weight --corner tt
-	signoff sim signoff/gilt_null.toml gain --corner tt
-	signoff sim signoff/gilt_null.toml phase --corner tt --samples 0
+sim: netlist tools
+	$(MAKE) --no-print-directory -j3 $(addprefix sim-,$(SIMRUNS))
 	tclsh sim/plots.tcl $(SIMDIR)/gilt_null.sim.gain/spec/gain/tt/gain.txt \
 	    $(SIMDIR)/gilt_null.sim.phase/spec/phase/tt/phases.txt doc
+
+sim-%:
+	signoff sim signoff/gilt_null.toml $* --corner tt --samples 0
+
+# gnuplot draws the plots; a machine without it gets the Debian package
+tools:
+	@command -v gnuplot >/dev/null || { apt-get update -qq && \
+	    DEBIAN_FRONTEND=noninteractive apt-get install -y -qq gnuplot-nox; }
+
+# Power-up with the clock running, at tt and ss_cold, outside CI
+powerup: netlist
+	$(MAKE) --no-print-directory -j2 powerup-tt powerup-ss_cold
+
+powerup-%:
+	signoff sim sim/powerup.toml powerup --corner $* --out $(SIMDIR)/powerup.$*
 
 span: netlist
 	tclsh sim/span_need.tcl
