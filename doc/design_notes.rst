@@ -220,5 +220,161 @@ the start-up leg, leakage starts the core near 1.7 V on the ramp at ff_hot,
 before the ramp ends, so the delay row is met there and the planted fault is
 caught at tt and ss_cold only. The bench also prints the supply at which the
 reference first reaches half its current (start_vdd), which shows the leg
-acting: 1.07, 1.23 and 0.94 V at tt, ss_cold and ff_hot with the leg, against
-the full supply (never) at tt and 1.72 V at ff_hot without it.
+acting: 1.16, 1.32 and 1.01 V at tt, ss_cold and ff_hot with the leg (startup
+bench, ``signoff sim``, schematic, after the loop change of section 4.10),
+against the full supply (never) at tt and 1.72 V at ff_hot without it.
+
+4.10 Phase margin of the V_GS loop
+----------------------------------
+
+The loop-break bench gave 46.9 to 51.3 degrees of margin at a 64 to 70 MHz
+crossover with a 25 x 25 um compensation capacitor, because the poles at the
+pfet diode node and at the amplifier's gate node lie near 100 to 150 MHz. The
+capacitor was raised to two 28 x 28 um MIM plates (3.1 pF), which puts the
+crossover at 28 to 31 MHz with 70 to 73 degrees of margin at the three corners
+(stability bench, ``signoff sim``, schematic). The larger capacitor slows the
+output leg on the supply ramp, and start_vdd rose by about 0.08 V.
+
+4.11 Start-up capacitor after a supply loss
+-------------------------------------------
+
+The start-up capacitor had no path to ground, so after 1 us at 0 V it still
+held 0.41 to 0.69 V, and with 0.8 V left on it the ss_cold start came 3.7 us
+after the ramp ended (scratch run, schematic). A low-Vt pfet bleed (0.42/0.5
+um, gate on vdd) now discharges it to 18 to 373 mV within 75 ns of the supply
+reaching 0 V and draws at most 23 nA while the reference runs (ff_hot). The
+start-up bench runs a power cycle (1 us at 0 V) and prints cycle_delay_us,
+which is 0 at the three corners. No kit device gives both a full discharge
+and a negligible running current, so the capacitor keeps up to 0.37 V at
+ss_cold.
+
+
+5. Drawn core
+=============
+
+5.1 Delay line wiring doubles the step
+--------------------------------------
+
+The first drawn line (``layout/gilt_delay_line.tcl``, 63.2 x 139.6 um, DRC
+clean in the kit's KLayout deck and Magic's full rules, LVS 204 devices and 10
+ports matched) carries 4.9 fF of extracted wiring on each tap node, about as
+much as the device load. At tt its span is 946 ps at trim code 3 and 768 ps at
+code 7 against 547 ps for seven steps, its d0 is 1.45 ns, the steps alternate
+123/161 ps and the rails are 16.6 ps apart (copy of the line_char deck on the
+extracted netlist, tt only). About half the tap wiring lies inside the
+generator cells, one guard ring per device with full-height contact strips.
+The line must be redrawn compact, with shared wells and taps and first metal
+between abutting devices, and its tap wiring entered into the schematic as an
+estimated load before the span DAC is re-centred. The layout is therefore not
+yet given to the sign-off configuration.
+
+5.2 Delay line layout faults met on the way
+-------------------------------------------
+
+The generator's second poly-contact pad left 204 first-metal areas under the
+minimum area, so each device is drawn with its contact on the channel side
+only, which also removes 0.65 fF from each tap node. A first floor plan of
+four rows gave 13.3 fF per tap node; two rows facing one shared channel gave
+4.9 fF, equal on all eight taps within 0.01 fF. A splitter mirrored over one
+row pair put 19 to 21 fF on its internal nodes and 4.2 fF between the rails;
+its own row pair with a shield track between the rails gives 7.1 fF and
+1.28 fF. Splitting the splitter left its P and N halves without a fourth-metal
+link, which LVS reported as two unmatched nets.
+
+5.3 Span DAC unit diodes shift the bias
+---------------------------------------
+
+The span DAC is drawn (``layout/gilt_span_dac.tcl``, 174.9 x 10.4 um) with
+every group of mirror units in one mirrored row whose centroids all fall on
+the centre column, a dummy column at each end, and the vbn and vbp diodes as
+unit copies (two 1.0/0.3 um nfets, four 2.0/0.3 um pfets). It is DRC clean and
+LVS matched against a schematic with those unit diodes, which is not yet the
+project's schematic. Splitting the diodes into equal units of the same total
+W/L moved vbn by up to 4% and vbp by up to 5.6% at ss_cold, because narrow
+devices fall in other model bins, and the unit-diode schematic picked trim
+code 1 at tt and 3 at ss_cold against 2 and 5 (phase bench, trim search only).
+It lowers the sigma of vbn from 13.6 to 8.6 mV (40 seeds, code 3, schematic).
+It is taken into the schematic together with the re-centring of the base
+units.
+
+5.4 Resistor model of the drawn 0.35 um poly
+--------------------------------------------
+
+A 0.35 um res_high_po drawn by the kit's generator extracts as the
+res_high_po_0p35 device (9.61 kohm for the DAC's 8 um cascode resistor at tt),
+while the schematic simulates the generic res_high_po at W = 0.35 um
+(8.73 kohm). LVS does not compare resistor bodies, so the difference passes
+unseen. It moved the DAC's output current by 1.9%. The reference's two 0.35 um
+resistors have the same exposure. The schematics must use the width-specific
+device before the re-centring.
+
+5.5 Layout faults in the span DAC
+---------------------------------
+
+Contact rows drawn by each device's own tap ring ended 0.19 um apart at shared
+ring corners, so one continuous ground rail is drawn in the top cell. The
+mirror's full-length gate contact left 0.05 um to its source strip, so it is
+cut to half length. The MIM bottom-plate via sat under the plate and the top
+plate's third-metal island was too close to the MIM, so both moved out. A via
+that landed past the end of the first-metal rail opened CBN's bottom plate.
+A script error left the previous GDS in place and make passed, so each script
+and the make rule now delete the old GDS first.
+
+6. Benches and CI cost
+======================
+
+6.1 Where the time goes
+-----------------------
+
+A phase run at tt (schematic, ``signoff sim``, eight cores with other jobs)
+took 943 s: a trim search of six 6 ns runs at 10 to 15 s each, of which the
+operating point is about 4.5 s, and eight 60 ns sweep runs at 93 to 105 s
+each, 1.55 to 1.75 s per simulated ns. ngspice's own account of a 20 ns run
+gives 4855 equations, 64 time points per ns at the 20 ps step ceiling, 4.1
+Newton iterations per point and 80% of the time in device evaluation. The 64
+windows of 5 ns that the sweep must read are 320 ns, so a phase run cannot
+fall below about 8.5 minutes at this rate, and the 23 phase runs of a sign-off
+run alone come to about 196 CPU-minutes against a budget of 200 for the whole
+run. The 200 CPU-minute budget is out of reach without a leaner circuit or a
+cheaper device evaluation.
+
+6.2 Speed-ups tried
+-------------------
+
+Each was compared with a reference run of the same bench at a 5 ps step
+ceiling and reltol 1e-4 (``--reference``), which gave a DNL of 0.1195 LSB and
+a span of 533.0 ps at tt and trim code 2, against 0.1207 LSB and 535.2 ps at
+the normal setting.
+
+Device bypass (``.options bypass=1``) cut the transient time by 19% and the
+operating point from 4.5 to 0.4 s, but the operating point at trim code 1 with
+the taps at (7, 0) then fell back on true gmin stepping and settled in a false
+state (the reference's mirror node at 1.70 V, vbp at 0.08 V). It was rejected.
+
+A coarse settle shorter than 1.25 ns changes the measured phases, by up to
+6.9 degrees at 0.75 ns and 0.27 degrees at 1.0 ns (the same records read with
+earlier windows), because a coarse change takes about 1 ns to reach the switch
+gates. The settle stays at 1.25 ns.
+
+The whole sweep was run as one transient, with rst_n asserted and released
+inside it for each tap pair instead of a new operating point and lead-in. A
+release must then fall on the same clk count modulo four as the first, or the
+tap pair's phases turn by 90 degrees. With the first window 3.75 ns after the
+release, the DNL came to 0.1298 LSB, but the first code of every tap pair was
+0.23 to 0.27 degrees off the reference and one step moved by 0.078 LSB,
+because the LO settles for several ns after the dividers start. With the lead
+that this needs (7.75 ns) and the alignment, a tap pair costs 65 ns against
+60 ns and an operating point of about 2.7 ns worth, so nothing is saved and
+the change was not kept.
+
+The record reader copied each column on every row. It now appends in place:
+0.18 s against 0.96 s for a 13,000-row record. This saves well under 1% of a
+run, because the records of the normal setting are short.
+
+6.3 Accounting
+--------------
+
+Every channel bench prints cpu_seconds, the simulator's own CPU time from the
+kernel, beside run_seconds, because the wall time depends on what else the
+machine runs. The session log records the wall time of every ngspice command
+and, after each transient, ngspice's count of time points and iterations.

@@ -247,3 +247,105 @@ showed. Figures are schematic, from the block characterisation scripts.
      - None yet. The nominal need at tt sits at code 2, so it is to be
        centred when the corners and mismatch are closed.
      - phase bench (trim_code of each sample)
+
+6. Review of the first cut
+==========================
+
+The first cut of the whole channel was reviewed by reading its netlists,
+benches, measurement code, failure log and CI records, with one run of the Tcl
+tests against a deliberately broken copy of the measurement library. The
+table gives each finding and its present state. Open findings are listed in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - C1
+     - The stage's fall minus rise is -22 ps at tt and -46 ps at ss_cold
+       against 6 ps, cancelled at tt only by a minimum tap-gate pfet that
+       mismatch moves by about 10 ps per sigma.
+     - risks phase_dnl_mismatch, phase_dnl at ss_cold
+     - Open. The stage and the tap gates are to be resized together with
+       the drawn line.
+     - phase bench at every corner and over 20 samples
+   * - C2
+     - The splitter's pass-gate rail is 8.4 ps late at ss_cold.
+     - risks phase_dnl at ss_cold
+     - Open. Two identical inverting paths are to replace it.
+     - phase bench at ss_cold
+   * - C3
+     - Mismatch and extraction move the span need by about two codes, and
+       three of twenty samples pick code 0.
+     - blocks phase_dnl on the extracted core
+     - Open. The span DAC layout draws the bias diodes as unit copies, which
+       lowers the sigma of vbn from 13.6 to 8.6 mV (40 seeds, schematic) but
+       moves vbn and vbp by up to 5% at ss_cold, so the base units must be
+       re-centred with it on the extracted line.
+     - span-need table of the extracted line, phase rows
+   * - C4
+     - The output filter's small series resistance may make the if-pin law
+       depend on the width.
+     - risks gain_sine
+     - Open. The comparison run with ideal edges is not made yet.
+     - gain bench
+   * - C5
+     - The gain law and weight error were referred to the if pins, which
+       divides out the quad's loading of the source.
+     - wrong figure for gain_sine and weighting
+     - Fixed. sine_error and weight_error are read against the source
+       voltage behind the 100 ohm source, from a complex DFT of the source
+       nodes. The if-pin figures are printed beside them (sine_error_pins,
+       weight_error_pins). The conversion gain stays at the if pins.
+     - tests transfer-source, transfer-source-against-pins and
+       source-nodes-*, gain and weight benches
+   * - C6
+     - The reference's V_GS loop had no stability bench, and the start-up
+       capacitor had no discharge path.
+     - risks every row
+     - Fixed. The stability bench breaks the loop by two current
+       injections; the compensation capacitor was doubled (margin 70 to 73
+       degrees). A low-Vt pfet bleed re-arms the start-up leg, shown by a
+       power cycle in the start-up bench.
+     - loop_phase_margin, startup bench (cycle_delay_us)
+   * - C7
+     - The reset capture window shrinks as extraction lengthens d0.
+     - risks every row after extraction
+     - Open until the core is extracted.
+     - capture bench on the extracted core
+   * - C8
+     - The test runner passed when a test file failed to load, and several
+       broken measurement copies passed every test.
+     - a check that cannot fail
+     - Fixed. The runner fails on a file error and on zero tests; known
+       answers for the weight fit's scale, the complex division's sign, the
+       crossing start time and the trim bit order. The complex division
+       also divided integers as integers, now fixed.
+     - tests runner-*, weight-fit-scale, cdiv-*, crossings-after-start,
+       trim-bit-order
+   * - C9
+     - The trim search bisected on the assumption that the span falls
+       steadily, and kept the nearer of two bracketing codes only.
+     - risks phase_dnl_mismatch
+     - Fixed. The nearest of every measured code is picked, and a span that
+       does not fall with the code stops the bench.
+     - tests trim-search-*, trim-monotonic-both-orders
+   * - C10, C12
+     - A whole CI run took about 490 CPU-minutes.
+     - blocks landing on a smaller machine
+     - Open. One transient per sweep, with the reset asserted and released
+       inside it, replaced the operating point and lead-in of every run.
+       Device bypass and a shorter coarse settle were tried and rejected.
+       The figures are in the design failure log.
+     - run_seconds of every bench, README
+   * - C11
+     - The phase DNL depends on which side of the target span the trim
+       lands.
+     - risks phase_dnl at every corner
+     - Open.
+     - phase bench at both codes around the target
