@@ -344,7 +344,10 @@ cheaper device evaluation.
 Each was compared with a reference run of the same bench at a 5 ps step
 ceiling and reltol 1e-4 (``--reference``), which gave a DNL of 0.1195 LSB and
 a span of 533.0 ps at tt and trim code 2, against 0.1207 LSB and 535.2 ps at
-the normal setting.
+the normal setting. At mismatch sample 1 the reference gave 0.2264 LSB and
+the CI run of commit 212add3 0.2418 LSB, both at trim code 2, and for the
+gain law at tt 0.0069 A against 0.0077 A, so the normal setting holds the
+figures within 0.02 LSB and 0.001 A.
 
 Device bypass (``.options bypass=1``) cut the transient time by 19% and the
 operating point from 4.5 to 0.4 s, but the operating point at trim code 1 with
@@ -362,10 +365,12 @@ release must then fall on the same clk count modulo four as the first, or the
 tap pair's phases turn by 90 degrees. With the first window 3.75 ns after the
 release, the DNL came to 0.1298 LSB, but the first code of every tap pair was
 0.23 to 0.27 degrees off the reference and one step moved by 0.078 LSB,
-because the LO settles for several ns after the dividers start. With the lead
-that this needs (7.75 ns) and the alignment, a tap pair costs 65 ns against
-60 ns and an operating point of about 2.7 ns worth, so nothing is saved and
-the change was not kept.
+because the LO settles for several ns after the dividers start. With the
+lead-in time that this needs (7.75 ns) and the alignment, a tap pair costs
+65 ns of simulation against 60 ns and an operating point that costs about as
+much as 2.7 ns, so nothing is saved and the change was not kept. Run as it
+was, the mismatch sample 1 came to 0.2393 LSB against 0.2264 LSB in the
+reference run of the kept bench.
 
 The record reader copied each column on every row. It now appends in place:
 0.18 s against 0.96 s for a 13,000-row record. This saves well under 1% of a

@@ -23,41 +23,40 @@ constant-gm reference and a 3-bit span DAC bias the lines.
 ## 1 Results
 
 Table 1 gives the figures of the specification's rows. Every figure is from
-the schematic netlists (no layout is drawn yet), from the last whole run of
-`signoff run signoff/gilt_null.toml` in CI on this design, with the bench
-named in the last column. Figures in parentheses are measured at corners where
-the row does not apply.
+the schematic netlists, because the drawn delay line and span DAC are not yet
+signed off extracted (section 5), and comes from the CI run of
+`signoff run signoff/gilt_null.toml` named under the table, by the bench in
+the last column. Figures in parentheses are measured at corners where the row
+does not apply.
 
-| Row | Limit | tt | ss_cold | ff_hot | Bench |
-|---|---|---|---|---|---|
-| conversion_gain (dB) | at least -7, tt | -4.00 | (-4.13) | (-3.91) | weight |
-| weighting (A) | at most 0.1 | 0.021 | 0.037 | 0.020 | weight |
-| power (mW) | at most 2.6, tt | 1.73 | (1.34) | (2.37) | weight |
-| phase_dnl (LSB) | at most 0.5 | 0.121 | 0.365 | 0.150 | phase |
-| phase_dnl_mismatch (LSB) | at most 0.75, 20 samples | worst 0.644 (sample 7) | | | phase |
-| phase_dnl_untrimmed (LSB) | reported, trim code 3 | 0.255 | 0.553 | 0.150 | phase_untrimmed |
-| gain_sine (A) | at most 0.02 | 0.0187 | 0.0207 (missed) | 0.0165 | gain |
-| iip3 (dBm) | at least 8 (stretch 14) | 18.6 | 11.7 | 20.6 | iip3 |
-| reference_startup (us) | at most 2 | 0 | 0 | 0 | startup (`signoff sim`, see below) |
-| trim code picked | 1 to 6 | 2 | 5 | 3 | phase |
-| model_nulls, model_agreement | | not built | | | |
+| Row | Limit | tt | ss_cold | ff_hot | View | Bench |
+|---|---|---|---|---|---|---|
+| conversion_gain (dB), from the if pins | at least -7, tt | -4.00 | (-4.13) | (-3.91) | schematic | weight |
+| weighting (A), from the source voltage | at most 0.1 | 0.016 | 0.027 | 0.011 | schematic | weight |
+| power (mW) | at most 2.6, tt | 1.73 | (1.34) | (2.37) | schematic | weight |
+| phase_dnl (LSB) | at most 0.5 | 0.121 | 0.365 | 0.150 | schematic | phase |
+| phase_dnl_mismatch (LSB) | at most 0.75, 20 samples | worst 0.567 (sample 12) | | | schematic | phase |
+| phase_dnl_untrimmed (LSB) | reported, trim code 3 | 0.255 | 0.553 | 0.150 | schematic | phase_untrimmed |
+| gain_sine (A), from the source voltage | at most 0.02 | 0.0077 | 0.0114 | 0.0066 | schematic | gain |
+| iip3 (dBm) | at least 8 (stretch 14) | 18.4 | 11.6 | 20.8 | schematic | iip3 |
+| reference_startup (us) | at most 2 | 0 | 0 | 0 | schematic | startup |
+| loop_phase_margin (deg) | at least 45 | 71.6 | 72.6 | 70.2 | schematic | stability |
+| trim code picked | 1 to 6 | 2 | 5 | 3 | schematic | phase |
+| model_nulls, model_agreement, decoder and flow rows | | not built | | | | |
 
-In that CI run the startup deck stopped at every corner with "gilt_reference
-has no schematic", because the configuration named the leaves by a netlist
-key; the key was changed to schematic, and the startup figures above come
-from `signoff sim signoff/gilt_null.toml startup --corner CORNER` runs on the
-same cells. The 20 mismatch samples picked trim codes 0 to 4.
-
-The gain row is read against the voltage at the if pins, like the conversion
-gain. Against the source it is 0.0076 A at tt (figure sine_error_source). The
-span-need table (doc/span_need.rst) gives the picked code
-at the corners and at crossings of the ranges, and doc/crossings.rst the
-start-up, reset-capture and IIP3 runs at those crossings.
+The run is `.ci/run` on a clean clone of commit 212add3 with an empty HOME,
+which ended SIGNOFF OPEN with only the model, decoder and flow rows open. The
+20 mismatch samples picked trim codes 0 (one sample), 1 (six), 2 (ten) and
+3 (three). The if-pin figures printed beside the source-referred ones are
+0.0187, 0.0207 and 0.0165 A for the gain law and 0.021, 0.037 and 0.020 A for
+the weights at tt, ss_cold and ff_hot. After a 1 us loss of supply the
+reference is back within the ramp at every corner (cycle_delay_us 0).
 
 ![Gain against width code](doc/gain_law.png)
 ![Phase DNL at width code 20](doc/phase_sweep.png)
 
-The plots are from the tt runs of the gain and phase benches above.
+The plots are drawn by `sim/plots.tcl` from the tt runs of the gain and
+phase benches of that CI run (`make sim` draws them again from its own runs).
 
 ## 2 Ports and use
 
@@ -88,29 +87,87 @@ Two commands do all the work on a machine with the tools of section 4:
 
 | Command | What it does |
 |---|---|
-| `make sim` | the main job: netlists the schematics, runs the weight, gain and phase benches at typical and draws `doc/gain_law.png` and `doc/phase_sweep.png` |
+| `make sim` | the main job: installs gnuplot if it is missing, netlists the schematics, runs the weight, gain and phase benches at typical side by side and draws `doc/gain_law.png` and `doc/phase_sweep.png` |
 | `make check` | the tests: netlists the schematics, runs the Tcl tests of the measurement code, runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending` |
 
-`make span` writes the span-need table of the bare line (`doc/span_need.rst`),
-and `signoff sim sim/crossings.toml BENCH --corner POINT` runs a bench at a
-crossing of the specified ranges. Both lie outside CI.
+Other targets lie outside CI. `make span` writes the span-need table of the
+bare line (`doc/span_need.rst`). `make powerup` ramps the supply with the
+clock running at tt and ss_cold (section 6). `make layout` builds the drawn
+cells in `build/layout/`, and `make layout-png` draws `doc/gilt_delay_line.png`
+and `doc/gilt_span_dac.png` from them with `layout/plot_layout.py`. `signoff
+sim sim/crossings.toml BENCH --corner POINT` runs a bench at a crossing of the
+specified ranges.
 
 ## 4 Tools
 
-The project needs ngspice (45), xschem with the sky130A PDK under `PDK_ROOT`,
+The project needs ngspice (45), xschem and Magic with the sky130A PDK under
+`PDK_ROOT`, KLayout's Python module (`PYTHON_EXE`, for the layout pictures),
 Tcl 8.6 with tcltest, GNU make, patch, gnuplot (Debian package gnuplot-nox,
 for the plots only) and `signoff`, the sign-off tool of this design flow.
 `signoff run` judges every row of the specification at every corner and
 prints a verdict as its last line. Only SIGNOFF PASS is signed off. SIGNOFF
 OPEN means that everything that failed is listed in `signoff/pending`, which
-holds every unmet row and every part of the specification not built yet.
+holds every unmet row, every part of the specification not built yet and the
+open findings of the design review.
 
 `.ci/run` installs the Debian packages it uses, checks that the kit and the
-tools are present, and calls `make check`. The last whole CI run took 72
-minutes on 8 cores, most of it the 23 runs of the phase bench (about 14
-minutes each) and the three gain runs (about 26 minutes each).
+tools are present, and calls `make check`.
 
-## 5 Layout of the repository
+Table 2 gives the simulator CPU time of each bench in that CI run (the
+cpu_seconds figure of each run, summed). The run took 86 minutes on 8 cores,
+during the first hour of which two power-up runs shared the machine.
+
+| Bench | Runs | CPU (min) | CPU a run (min) |
+|---|---|---|---|
+| phase | 23 | 328.7 | 14.3 |
+| phase_untrimmed | 3 | 42.6 | 14.2 |
+| gain | 3 | 83.9 | 28.0 |
+| weight | 3 | 32.9 | 11.0 |
+| iip3 | 3 | 35.1 | 11.7 |
+| startup, stability, planted fault | 7 | under 1 | |
+| total | 42 | 524 | |
+
+The total is over the budget of 200 CPU-minutes, and on a machine with 2
+cores the run would take over four hours against CI's limit of 120 minutes.
+It is listed in `signoff/pending` (cpu_budget) with the speed-ups that were
+tried, which the design failure log records in section 6.
+
+## 5 Drawn core
+
+The delay line and the span DAC are drawn by Magic scripts that place the
+kit's device generators (`layout/gilt_delay_line.tcl`,
+`layout/gilt_span_dac.tcl`). Both are clean in the kit's KLayout deck and
+Magic's full rules and match their netlists in LVS, but neither is yet given
+to the sign-off configuration. The extracted line spans 768 ps over seven
+steps at trim code 7 at tt, against 547 ps, because each tap node carries
+4.9 fF of wiring. The DAC is drawn with unit-copy bias diodes that its
+schematic does not have yet. The reasons and figures are in the design
+failure log, section 5.
+
+![Delay line](doc/gilt_delay_line.png)
+![Span DAC](doc/gilt_span_dac.png)
+
+The pictures are drawn from the built layouts by `make layout-png`.
+
+## 6 Power-up
+
+`make powerup` ramps vdd from 0 V to its final value in 1 us with the clock
+and the code words running, releases rst_n 3 us after the ramp and compares
+the LO at (p, w) = (21, 20) with a run that starts from an operating point at
+full supply and releases rst_n on the same clock count modulo four. A divider
+that started a clock late would move the width by 16 codes and the phase by
+16 LSB. Table 3 gives the run of this revision (schematic, `signoff sim`
+with `sim/powerup.toml`, 50 ps step ceiling).
+
+| Corner | Width after power-up (codes) | Width from an operating point (codes) | Phase shift (LSB) | CPU (min) |
+|---|---|---|---|---|
+| tt | 19.84 | 19.87 | -0.10 | 64 |
+| ss_cold | 20.49 | 20.49 | -0.11 | 58 |
+
+Neither corner slipped. The run lies outside CI because it simulates 4 us of
+the whole channel.
+
+## 7 Layout of the repository
 
 The table lists where each part lives.
 
@@ -118,8 +175,9 @@ The table lists where each part lives.
 |---|---|
 | `xschem/` | leaf blocks as xschem schematics, with the reason for each size beside the device |
 | `spice/` | hand-written levels above the leaves: `gilt_edge_path`, `gilt_channel` |
+| `layout/` | Magic scripts of the drawn cells and the script of their pictures |
 | `benches/` | sign-off benches (ngspice deck and Tcl commands) and the measurement library `benches/lib/` |
-| `sim/` | block characterisation scripts, the span-need table and the crossing configuration, outside CI |
-| `tests/` | tcltest tests of the measurement code, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
+| `sim/` | block characterisation scripts, the span-need table, the crossing and power-up configurations, outside CI |
+| `tests/` | tcltest tests of the measurement code and the runner, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | sign-off configuration, the copy of the locked limits, the pending list |
 | `doc/` | design review table, design failure log, span-need table, plots |
