@@ -60,8 +60,9 @@ foreach run $runs {
         set t0 [expr {$first + $k * $step + $settle}]
         set t1 [expr {$t0 + $window}]
         lappend widths $width
-        lappend magnitudes [gilt::cabs [gilt::transfer $times $out $output $source $tone $t0 $t1]]
-        lappend pin_magnitudes [gilt::cabs [gilt::transfer $times $out $output $pins $tone $t0 $t1]]
+        lassign [gilt::transfers $times $out $output $tone $t0 $t1 $source $pins] from_source from_pins
+        lappend magnitudes [gilt::cabs $from_source]
+        lappend pin_magnitudes [gilt::cabs $from_pins]
         incr k
     }
 }

@@ -40,8 +40,11 @@ foreach run $runs setting $settings {
     set times [gilt::column $record time]
     set out [gilt::difference $record v(out_p) v(out_n)]
     set t1 [expr {$first + $window}]
-    lappend gains [gilt::transfer $times $out $output [gilt::difference $record v($source_p) v($source_n)] $tone $first $t1]
-    lappend pin_gains [gilt::transfer $times $out $output [gilt::difference $record v(if_p) v(if_n)] $tone $first $t1]
+    lassign [gilt::transfers $times $out $output $tone $first $t1 \
+                 [gilt::difference $record v($source_p) v($source_n)] [gilt::difference $record v(if_p) v(if_n)]] \
+        from_source from_pins
+    lappend gains $from_source
+    lappend pin_gains $from_pins
     set power [expr {$power + [gilt::power_mw $times [gilt::column $record i(vvdd)] $vdd $first $t1] / [llength $settings]}]
 }
 set seconds [bench::close_session session]

@@ -82,9 +82,8 @@ test cdiv-zero {division by zero fails} -body {
 test transfer-source {output over a source tone, phases subtracted} -body {
     # 0.1 V at 220 MHz and 40 degrees in; 0.03 V at 20 MHz and 100 degrees out
     lassign [tone 0.1 220e6 40 0 60e-9 5e-12] t source
-    lassign [tone 0.03 20e6 100 0 60e-9 5e-12] t2 out
     set out [lmap x $t { expr {0.03 * cos(2*acos(-1)*20e6*$x + 100*acos(-1)/180.0)} }]
-    set g [gilt::transfer $t $out 20e6 $source 220e6 5e-9 55e-9]
+    set g [lindex [gilt::transfers $t $out 20e6 220e6 5e-9 55e-9 $source] 0]
     format "%.3f %.2f" [gilt::cabs $g] [expr {[gilt::carg $g] * 180 / acos(-1)}]
 } -result {0.300 60.00}
 
@@ -92,9 +91,13 @@ test transfer-source-against-pins {a pin at half the source reads twice the gain
     lassign [tone 0.1 220e6 0 0 60e-9 5e-12] t source
     set pins [lmap x $source { expr {$x / 2.0} }]
     set out [lmap x $t { expr {0.03 * cos(2*acos(-1)*20e6*$x)} }]
-    format "%.3f %.3f" [gilt::cabs [gilt::transfer $t $out 20e6 $source 220e6 5e-9 55e-9]] \
-        [gilt::cabs [gilt::transfer $t $out 20e6 $pins 220e6 5e-9 55e-9]]
+    lassign [gilt::transfers $t $out 20e6 220e6 5e-9 55e-9 $source $pins] from_source from_pins
+    format "%.3f %.3f" [gilt::cabs $from_source] [gilt::cabs $from_pins]
 } -result {0.300 0.600}
+
+test transfers-no-input {a transfer with no input fails} -body {
+    gilt::transfers {0 1e-9 2e-9} {0 1 0} 1e8 1e8 0 2e-9
+} -returnCodes error -match glob -result {*no input*}
 
 # -----------------------------------------------------------------------------
 # LO phase

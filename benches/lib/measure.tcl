@@ -343,11 +343,13 @@ proc gilt::trim_search {measure} {
 # -----------------------------------------------------------------------------
 # Transfer
 # -----------------------------------------------------------------------------
-# Complex gain from a tone at f_in on one signal to its product at f_out on
-# another, over one window.
+# Complex gains from a tone at f_in on each of the inputs to its product at
+# f_out on out, over one window; the output is transformed once.
 
-proc gilt::transfer {times out f_out in f_in t0 t1} {
-    return [cdiv [dft $times $out $f_out $t0 $t1] [dft $times $in $f_in $t0 $t1]]
+proc gilt::transfers {times out f_out f_in t0 t1 args} {
+    if {[llength $args] == 0} { error "transfers: no input signal" }
+    set product [dft $times $out $f_out $t0 $t1]
+    return [lmap in $args { cdiv $product [dft $times $in $f_in $t0 $t1] }]
 }
 
 # -----------------------------------------------------------------------------
