@@ -4,7 +4,7 @@
 
 source [file join [file dirname [file normalize [info script]]] lib channel.tcl]
 
-if {[llength [bench::accuracy $argv]]} { error "unknown arguments [bench::accuracy $argv]" }
+bench::accuracy_only $argv
 set context [bench::context]
 set vdd [dict get $context vdd]
 set settings {{0 32} {21 32} {42 20} {57 8}}

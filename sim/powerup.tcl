@@ -20,7 +20,7 @@ set bench::step_ceiling 50e-12
 # full supply. The power-up run ramps vdd from 0 in 1 us with the clock and
 # code words following the supply, and releases rst_n 3 us after the ramp, on
 # a clock cycle of the same count modulo four, so both runs must give the
-# same LO phase. Both read the LO from 10 ns after their start of release.
+# same LO phase. Both read the LO at the same time after their release.
 
 set window [expr {$windows * $period}]
 set first 10e-9
@@ -71,7 +71,7 @@ proc pulse_figures {record t0 count} {
 
 set session [bench::open_session $context reference $deck]
 set record [bench::run_case session $run $options]
-lassign [pulse_figures $record [expr {$first + $window - $windows * $period}] $windows] reference_width reference_phase
+lassign [pulse_figures $record $first $windows] reference_width reference_phase
 set reference_seconds [bench::close_session session]
 set reference_cpu [dict get $session cpu]
 

@@ -53,6 +53,21 @@ test source-nodes-in-deck {the deck's 50 ohm resistors hang on the source nodes}
     list [lsearch -inline $deck "rifp *"] [lsearch -inline $deck "rifn *"] [lsearch -inline $deck "vifn1 *"]
 } -result {{rifp ifp1 if_p 50} {rifn ifn1 if_n 50} {vifn1 ifn1 vcm sin(0 -0.05 240e6)}}
 
+test accuracy-only-reference {--reference alone is accepted} -body {
+    bench::accuracy_only {--reference}
+    set bench::step_ceiling
+} -cleanup {
+    set bench::step_ceiling 20e-12
+    set bench::reltol ""
+} -result 5e-12
+
+test accuracy-only {a bench that takes no argument refuses one} -body {
+    bench::accuracy_only {--trim 3}
+} -cleanup {
+    set bench::step_ceiling 20e-12
+    set bench::reltol ""
+} -returnCodes error -result {unknown arguments --trim 3}
+
 # -----------------------------------------------------------------------------
 # Simulator CPU time
 # -----------------------------------------------------------------------------

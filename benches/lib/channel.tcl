@@ -35,6 +35,12 @@ proc bench::accuracy {arguments} {
     return $rest
 }
 
+# For benches that take no argument but --reference.
+proc bench::accuracy_only {arguments} {
+    set rest [accuracy $arguments]
+    if {[llength $rest]} { error "unknown arguments $rest" }
+}
+
 # -----------------------------------------------------------------------------
 # Environment
 # -----------------------------------------------------------------------------
