@@ -64,7 +64,7 @@ $(BUILD)/layout/%.gds: layout/%.tcl
 test:
 	tclsh tests/all.tcl
 
-check: netlist test
+check: netlist layout test
 	@status=0; \
 	for config in $(CONFIGS); do \
 	    case $$config in *.limits.toml) continue ;; esac; \
@@ -95,14 +95,16 @@ tools:
 	    DEBIAN_FRONTEND=noninteractive apt-get install -y -qq gnuplot-nox; }
 
 # Power-up with the clock running, at tt and ss_cold, outside CI
-powerup: netlist
+powerup: netlist layout
 	$(MAKE) --no-print-directory -j2 powerup-tt powerup-ss_cold
 
 powerup-%:
 	signoff sim sim/powerup.toml powerup --corner $* --out $(SIMDIR)/powerup.$*
 
-span: netlist
-	tclsh sim/span_need.tcl
+# span need of the drawn line and DAC, extracted by signoff
+span: netlist layout
+	signoff extract signoff/gilt_null_core.toml gilt_delay_line gilt_span_dac --to $(BUILD)/extracted
+	GILT_EXTRACTED=$(BUILD)/extracted tclsh sim/span_need.tcl
 
 clean:
 	rm -rf $(BUILD)

@@ -249,37 +249,145 @@ and a negligible running current, so the capacitor keeps up to 0.37 V at
 ss_cold.
 
 
+4.12 Odd and even coarse phases
+-------------------------------
+
+The 64 phases of the phase bench at tt (schematic, trim code 2, DNL
+0.121 LSB) were split into a part that follows the tap codes and a part that
+follows the coarse codes of both edges, by least squares. The tap part is
+even within 0.01 LSB a step. The coarse part alternates between even and odd
+coarse codes. Taking both lines as alike, the even-odd difference of one
+edge is about 16 ps where its line sits on an odd tap and about 5 ps on an
+even tap, and it carries the largest steps (0.12 LSB at p = 5 mod 8). The divider takes its
+even phases from the rising edge of dclk_p and its odd phases from that of
+dclk_n, so the odd phases move with the high time of the selected tap plus
+the splitter's rail skew. The high time alternates from tap to tap because
+each starved stage falls faster than it rises (design review C1), and the
+parity swap reverses the sign of the rail skew on odd taps (C2), so the two
+add on one parity and cancel on the other. The stage's fall and rise delays
+and the rail skew must therefore be matched together at every corner. The
+wrap from tap 7 to the next coarse phase adds three times the span error to
+the steps at p = 1 and 5 mod 8 and is the smaller part at this trim code.
+
+
+4.13 Stage symmetry by sizing
+-----------------------------
+
+The stage falls faster than it rises (-21.9 ps at tt, -46.5 ps at ss_cold and
++6.3 ps at ff_hot, worst of eight stages at code 3). About 30 sweeps of the
+header, footer and switch sizes with ``sim/line_char.tcl`` found no set within
+6 ps at ss_cold. The fall follows the threshold of the low-Vt switch nfet and
+the rise that of the standard pfet, and the two move by about 0.22 V and
+0.40 V from ff_hot to ss_cold. The best set (header 7/0.3, switch pfet 1.4/0.15,
+switch nfet 0.42/0.17, footer 8/0.3 um) gave -7.2, -20.8 and +4.0 ps, but the
+tap gate's own skew, which had cancelled the stage's, then made the steps
+alternate 26/112 ps at tt, and the span at code 0 fell to 505 ps at tt,
+below the target. Tap gates of four times the area (pfet 1.26/0.3, nfets
+0.84/0.3) slowed the rise further (-47 ps at tt) and spanned 799 ps at code 3.
+The sizes were not changed. Meeting the symmetry needs a buffer between each
+stage and its tap gate or a switch pair whose thresholds track.
+
+
+4.14 Width of the vbn diode units
+---------------------------------
+
+The unit-copy bias diodes of section 5.3 raised the footer current against
+the header current, and the phase DNL of the phase bench rose from 0.121 to
+0.294 LSB at tt (schematic, trim codes 2 and 1). ``sim/line_char.tcl`` now
+prints, for every tap, how much later than half a clock period the rise of
+dclk_n comes after that of dclk_p, which is where the divider's odd phases
+fall, and splits it into a part that changes sign with the tap parity (duty
+offset and rail skew, which moves every step) and a part that keeps it (duty
+alternation, which moves only the wraps). Table 4.1 gives the first part at
+code 3 for widths of the two vbn diode units (schematic).
+
+.. table:: Table 4.1 Parity-changing part of the odd-phase spacing, ps
+
+   =============  ======  =======  ======
+   vbn unit W     tt      ss_cold  ff_hot
+   =============  ======  =======  ======
+   1.0 um         -10.8   -14.2    -5.2
+   1.1 um         -4.6    -8.2     -0.7
+   1.15 um        -1.5    -5.0     +1.5
+   1.2 um         +1.4    -1.6     +3.8
+   1.3 um         +7.3    +6.6     +10.2
+   =============  ======  =======  ======
+
+The units are now 1.2 um wide. The phase bench gave 0.136, 0.322 and
+0.378 LSB at tt, ss_cold and ff_hot (schematic, trim codes 3, 6 and 4)
+against 0.294, 0.297 and 0.281 LSB at 1.0 um. At ss_cold the worst step is a
+single code (p = 43). At ff_hot the duty alternation grew to about 16 ps and
+the taps run 7.5% long in the sweep while the trim search, with the dividers
+held in reset, measured the span 2.1% long, so the running line is slower
+than the one the trim search measures there.
+
+
 5. Drawn core
 =============
 
 5.1 Delay line wiring doubles the step
 --------------------------------------
 
-The first drawn line (``layout/gilt_delay_line.tcl``, 63.2 x 139.6 um, DRC
-clean in the kit's KLayout deck and Magic's full rules, LVS 204 devices and 10
-ports matched) carries 4.9 fF of extracted wiring on each tap node, about as
-much as the device load. At tt its span is 946 ps at trim code 3 and 768 ps at
-code 7 against 547 ps for seven steps, its d0 is 1.45 ns, the steps alternate
-123/161 ps and the rails are 16.6 ps apart (copy of the line_char deck on the
-extracted netlist, tt only). About half the tap wiring lies inside the
-generator cells, one guard ring per device with full-height contact strips.
-The line must be redrawn compact, with shared wells and taps and first metal
-between abutting devices, and its tap wiring entered into the schematic as an
-estimated load before the span DAC is re-centred. The layout is therefore not
-yet given to the sign-off configuration.
+The first drawn line (63.2 x 139.6 um, one guard ring per device with
+full-height contact strips) carried 4.9 fF of extracted wiring on each tap
+node, about as much as the device load. At tt its span was 946 ps at trim code
+3 and 768 ps at code 7 against 547 ps, its d0 1.45 ns, and its steps
+alternated 123/161 ps (line_char deck on the extracted netlist, tt only). It
+was redrawn compact.
 
-5.2 Delay line layout faults met on the way
--------------------------------------------
+5.2 Compact line and what extraction still adds
+-----------------------------------------------
 
-The generator's second poly-contact pad left 204 first-metal areas under the
-minimum area, so each device is drawn with its contact on the channel side
-only, which also removes 0.65 fF from each tap node. A first floor plan of
-four rows gave 13.3 fF per tap node; two rows facing one shared channel gave
-4.9 fF, equal on all eight taps within 0.01 fF. A splitter mirrored over one
-row pair put 19 to 21 fF on its internal nodes and 4.2 fF between the rails;
-its own row pair with a shield track between the rails gives 7.1 fF and
-1.28 fF. Splitting the splitter left its P and N halves without a fourth-metal
-link, which LVS reported as two unmatched nets.
+The line is now 26.2 x 41.1 um. The stages stand in one row of twelve columns
+at a 2.0 um pitch with shared wells and tap strips and no ring around any
+device, each column holding footer, header and switch pair with its NAND2 tap
+gate directly below the switch drain. The logic below is four rows of gates
+with pfets and nfets on shared poly: the b gates under their tap pairs, c0,
+c1 and mx centred under their inputs, the splitter, swap and output inverters
+mirrored about mx, and the decoder at the bottom with its static select lines
+in fourth metal. Table 5.1 gives the extracted wiring (C only, sum per net).
+
+.. table:: Table 5.1 Extracted wiring of the line, fF
+
+   ==========  ===========  =======
+   Net         First line   Now
+   ==========  ===========  =======
+   t0 to t7    4.93-4.94    1.49-1.51
+   a0 to a7    10.4-10.7    1.97-2.05
+   mx          9.81         3.71
+   sa, sb      4.80, 4.95   2.27, 2.45
+   ra, rb      16.65, 15.93 5.91, 5.83
+   sp, sn      7.14, 7.16   2.16, 2.17
+   fn (each)   -            2.37
+   ==========  ===========  =======
+
+It is DRC clean in the kit's KLayout deck and Magic's full rules and matches
+the schematic (204 devices, 10 ports). It is still too slow for the span DAC
+as it stands. Table 5.2 compares ``sim/line_char.tcl`` on the schematic and on
+the netlist of ``signoff extract``, both with the unit-copy DAC and vbn
+diode units of W = 1.2 um (sections 4.14 and 5.3).
+
+.. table:: Table 5.2 Schematic against extracted line, trim code 3
+
+   ========  ===============  =================  ====================  =====================
+   Corner    d0 (ps)          Span (ps)          Steps (ps)            Step spread (ps)
+   ========  ===============  =================  ====================  =====================
+   tt        698.7 / 871.7    543.0 / 750.6      75-80 / 91-116        4.4 / 24.7
+   ss_cold   975.2 / 1230.2   638.5 / 883.1      86-98 / 109-143       12.1 / 33.5
+   ff_hot    586.5 / 722.6    621.5 / 860.9      83-95 / 110-160       11.3 / 49.5
+   ========  ===============  =================  ====================  =====================
+
+The span grows by 35 to 39% with the tap and footer-node wiring, so the base
+units of the DAC must be re-centred for the drawn line. The logic wiring adds
+168 ps to d0 at tt and 252 ps at ss_cold, which leaves no reset capture window
+at ss_cold (d0 plus the span and the capture hold must stay below the clock
+period plus the retime flop's 492 ps), so the release must follow d0
+(design review C7). At ff_hot and trim code 0 the pulse dies after stage 5;
+it passes only with the tap wiring removed from the netlist. Removing the
+footer-node wiring made every figure worse, because it speeds the falling
+edge. The layout keys therefore stay out of ``signoff/gilt_null.toml`` until
+the DAC is re-centred and the capture repaired, and the drawn cells are
+signed off for DRC, LVS and one row each in ``signoff/gilt_null_core.toml``.
 
 5.3 Span DAC unit diodes shift the bias
 ---------------------------------------
@@ -287,26 +395,33 @@ link, which LVS reported as two unmatched nets.
 The span DAC is drawn (``layout/gilt_span_dac.tcl``, 174.9 x 10.4 um) with
 every group of mirror units in one mirrored row whose centroids all fall on
 the centre column, a dummy column at each end, and the vbn and vbp diodes as
-unit copies (two 1.0/0.3 um nfets, four 2.0/0.3 um pfets). It is DRC clean and
-LVS matched against a schematic with those unit diodes, which is not yet the
-project's schematic. Splitting the diodes into equal units of the same total
-W/L moved vbn by up to 4% and vbp by up to 5.6% at ss_cold, because narrow
-devices fall in other model bins, and the unit-diode schematic picked trim
-code 1 at tt and 3 at ss_cold against 2 and 5 (phase bench, trim search only).
-It lowers the sigma of vbn from 13.6 to 8.6 mV (40 seeds, code 3, schematic).
-It is taken into the schematic together with the re-centring of the base
-units.
+unit copies (two 1.0/0.3 um nfets, four 2.0/0.3 um pfets). LVS merges parallel
+devices, so it matched the single wide diodes of the first schematic as well,
+while ngspice simulated those in other model bins. The schematic now holds the
+unit copies. In the schematic runs of ``sim/line_char.tcl`` the pfet split
+raised vbp by 13 to 17 mV and the nfet split raised vbn by 8 to 19 mV, with
+iref unchanged, so the footers gained current against the headers. The span
+at code 0 fell from 650.2 to 626.4 ps at tt and from 783.5 to 698.1 ps at
+ss_cold, and rose from 778.7 to 844.1 ps at ff_hot. The picked codes of the
+span-need run moved from 2, 6 and 3 to 1, 4 and 3 at tt, ss_cold and ff_hot,
+and ff_hot_rhigh moved from 6 to 7, outside the codes 1 to 6. The odd and even
+tap steps alternate more (spread 21.3 ps at tt, code 3, against 2.4 ps),
+because the stage's rise and fall currents moved apart (section 4.12). The
+unit copies lowered the sigma of vbn from 13.6 to 8.6 mV in an earlier run
+(40 seeds, code 3, schematic).
 
 5.4 Resistor model of the drawn 0.35 um poly
 --------------------------------------------
 
 A 0.35 um res_high_po drawn by the kit's generator extracts as the
-res_high_po_0p35 device (9.61 kohm for the DAC's 8 um cascode resistor at tt),
-while the schematic simulates the generic res_high_po at W = 0.35 um
-(8.73 kohm). LVS does not compare resistor bodies, so the difference passes
-unseen. It moved the DAC's output current by 1.9%. The reference's two 0.35 um
-resistors have the same exposure. The schematics must use the width-specific
-device before the re-centring.
+res_high_po_0p35 device, while the first schematics named the generic
+res_high_po at W = 0.35 um. LVS does not compare resistor bodies. The
+schematics of the DAC (RCAS) and the reference (RS and RV) now name the
+width-specific device. In the combined model library that every bench loads,
+that device is the generic model at W = 0.35 um, so the change moved no
+current (iref 12.80 uA at tt before and after). The separate per-width model
+of the kit's ngspice library reads 9.45 kohm against 8.73 kohm for RCAS at
+1 V and tt, so the schematics now simulate what is drawn in either library.
 
 5.5 Layout faults in the span DAC
 ---------------------------------
@@ -318,7 +433,22 @@ cut to half length. The MIM bottom-plate via sat under the plate and the top
 plate's third-metal island was too close to the MIM, so both moved out. A via
 that landed past the end of the first-metal rail opened CBN's bottom plate.
 A script error left the previous GDS in place and make passed, so each script
-and the make rule now delete the old GDS first.
+and the make rule now delete the old GDS first. Widening the vbn diode units
+to 1.2 um moved their gate pads 0.05 um from the vss drop to CBN's bottom
+plate (second-metal spacing), so the vbn wire along them is raised 0.15 um.
+
+5.6 Delay line layout faults met on the way
+-------------------------------------------
+
+The generator's second poly-contact pad left 204 first-metal areas under the
+minimum area, so each device is drawn with its contact on the channel side
+only. A first floor plan of four rows gave 13.3 fF per tap node. A splitter
+mirrored over one row pair put 19 to 21 fF on its internal nodes. Splitting
+the splitter left its P and N halves without a fourth-metal link, which LVS
+reported as two unmatched nets. In the compact line, logic rows with routing
+channels and long vertical links put 6.8 to 8.2 fF on each tap gate output and
+13.6 fF on each rail, which made d0 1.18 ns at tt and the steps alternate
+65/147 ps; the logic was redrawn as abutting gate rows.
 
 6. Benches and CI cost
 ======================

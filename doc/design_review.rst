@@ -272,8 +272,15 @@ table gives each finding and its present state. Open findings are listed in
        against 6 ps, cancelled at tt only by a minimum tap-gate pfet that
        mismatch moves by about 10 ps per sigma.
      - risks phase_dnl_mismatch, phase_dnl at ss_cold
-     - Open. The stage and the tap gates are to be resized together with
-       the drawn line.
+     - Open after a sizing study (design failure log, section 4.13): no set
+       of stage sizes brought the fall minus rise within 6 ps at ss_cold,
+       and the best spread over the corners was 19 to 24 ps, because the
+       fall follows the low-Vt switch nfet and the rise the standard pfet.
+       A symmetric stage left the tap gate's own skew in the steps (26/112 ps
+       at tt), and tap gates of four times the area lengthened the line
+       beyond the trim range. A change of topology (a buffer between each
+       stage and its tap gate, or a switch pair of matched thresholds) is
+       needed.
      - phase bench at every corner and over 20 samples
    * - C2
      - The splitter's pass-gate rail is 8.4 ps late at ss_cold.
@@ -284,17 +291,27 @@ table gives each finding and its present state. Open findings are listed in
      - Mismatch and extraction move the span need by about two codes, and
        three of twenty samples pick code 0.
      - blocks phase_dnl on the extracted core
-     - Open. The span DAC layout draws the bias diodes as unit copies, which
-       lowers the sigma of vbn from 13.6 to 8.6 mV (40 seeds, schematic) but
-       moves vbn and vbp by up to 5% at ss_cold, so the base units must be
-       re-centred with it on the extracted line.
+     - Open. The schematic now holds the unit-copy bias diodes that the DAC
+       layout draws and the width-specific 0.35 um resistors, and the vbn
+       units are 1.2 um wide to balance the odd-phase spacing (design
+       failure log, sections 4.14 and 5.3). The compact line extracts 35 to
+       39% slower than the schematic, so with the present base units the
+       extracted line picks code 7 at tt (span-need table of the extracted
+       line) and the base units must be re-centred for it.
      - span-need table of the extracted line, phase rows
    * - C4
      - The output filter's small series resistance may make the if-pin law
        depend on the width.
      - risks gain_sine
-     - Open. The comparison run with ideal edges is not made yet.
-     - gain bench
+     - Kept. With ideal LO edges at tt (``sim/filter_compare.tcl``), the
+       present filter (129 ohm, 9.09 pF) gives a law error of 0.0002 A
+       against the source and 0.0195 A against the if pins. Two, four and
+       eight times the resistance at the same pole lower the pin figure to
+       0.0077, 0.0024 and 0.0005 A but not the source figure, and cost 1.5,
+       3.4 and 6.0 dB of conversion gain. The limit is read against the
+       source, so the filter stays, and the 0.0077 A of the gain bench at tt
+       comes from the real LO edges.
+     - filter comparison run (schematic), gain bench
    * - C5
      - The gain law and weight error were referred to the if pins, which
        divides out the quad's loading of the source.
@@ -339,14 +356,18 @@ table gives each finding and its present state. Open findings are listed in
    * - C10, C12
      - A whole CI run took about 490 CPU-minutes.
      - blocks landing on a smaller machine
-     - Open. One transient per sweep, with the reset asserted and released
-       inside it, replaced the operating point and lead-in of every run.
-       Device bypass and a shorter coarse settle were tried and rejected.
-       The figures are in the design failure log.
+     - Open. One transient per sweep with the reset asserted and released
+       inside it, device bypass and a shorter coarse settle were tried and
+       rejected, with the figures in the design failure log. The whole run
+       stays near 520 CPU-minutes.
      - run_seconds of every bench, README
    * - C11
      - The phase DNL depends on which side of the target span the trim
        lands.
      - risks phase_dnl at every corner
-     - Open.
+     - Open. The systematic part was found: the odd coarse phases move with
+       the high time of the selected tap and with the rail skew, which add
+       on one tap parity and cancel on the other (design failure log,
+       section 4.12). It goes with C1 and C2. The wrap from tap 7 adds three
+       times the span error at p = 1 and 5 mod 8.
      - phase bench at both codes around the target

@@ -12,7 +12,7 @@ array set size {
     mirror   {nfet_01v8  1.0   2.0}
     cascode  {nfet_01v8  1.0   0.5}
     switch   {nfet_01v8  0.5   0.15}
-    ndiode   {nfet_01v8  1.0   0.3}
+    ndiode   {nfet_01v8  1.2   0.3}
     pdiode   {pfet_01v8  2.0   0.3}
     rcas     {res_high_po_0p35  0.35  8.0}
     cap      {cap_mim_m3_1  10.0  10.0}
@@ -436,7 +436,8 @@ via1 [expr {$pleft + 0.4}] $ptop
 set first_copy [expr {$pfirst + [lsearch $pdiodes M] * $ppitch + $pdiode_dx}]
 hwire m2 $vbn_top_y $first_copy $vbn_right 0.36
 vwire m2 $vbn_right $vbn_top_y $ndiode_gy 0.36
-hwire m2 $ndiode_gy [expr {$vbn_left - 0.3}] $vbn_right 0.36
+# raised off the gate pads, clear of the vss drop to the CBN plate
+hwire m2 [expr {$ndiode_gy + 0.15}] [expr {$vbn_left - 0.3}] $vbn_right 0.36
 
 # -----------------------------------------------------------------------------
 # Bias capacitors

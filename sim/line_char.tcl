@@ -59,12 +59,21 @@ proc header {name} {
 # alterparam and reset. The reference starts from a set operating point, and
 # every run checks that iref is live.
 
+# GILT_EXTRACTED names a folder of extracted netlists (signoff extract --to);
+# a cell found there replaces its schematic netlist.
+proc netlist {cell} {
+    if {[info exists ::env(GILT_EXTRACTED)] && $::env(GILT_EXTRACTED) ne ""} {
+        set path [file normalize [file join $::env(GILT_EXTRACTED) $cell.spice]]
+        if {[file exists $path]} { return $path }
+    }
+    return [file join $::root build xschem $cell.spice]
+}
+
 proc deck {corner codes taps stages} {
-    set netlists [file join $::root build xschem]
     set text "line characterisation $corner\n"
     append text [header $corner]
     foreach cell {gilt_reference gilt_span_dac gilt_delay_line} {
-        append text ".include $netlists/$cell.spice\n"
+        append text ".include [netlist $cell]\n"
     }
     append text {
 .param code=0 tap=0
@@ -179,6 +188,35 @@ proc unwrap {raw first} {
     return [expr {$raw + $turns * $period}]
 }
 
+# The two rails' edges may be read on neighbouring clock edges.
+proc rail_skew {raw} {
+    return [expr {$raw - 1250.0 * round($raw / 1250.0)}]
+}
+
+# The divider takes its even phases from the rise of dclk_p after a rising
+# clk edge and its odd phases from the rise of dclk_n after a falling one.
+# Returns in ps how much later than half a clock period the odd phase comes.
+proc spacing_error {clk_rise clk_fall p_rise n_rise} {
+    set raw [expr {(($n_rise - $clk_fall) - ($p_rise - $clk_rise)) * 1e12}]
+    return [rail_skew $raw]
+}
+
+# Even and odd taps' mean spacing errors split into the part that changes
+# sign with the tap parity (a duty offset or rail skew, which moves every
+# step) and the part that keeps it (a duty alternation, which moves the wraps
+# from tap 7). Takes a list of tap and error pairs.
+proc spacing_parts {errors} {
+    set even {}
+    set odd {}
+    foreach {tap error} $errors {
+        if {$tap % 2} { lappend odd $error } else { lappend even $error }
+    }
+    if {![llength $even] || ![llength $odd]} { error "spacing_parts: needs even and odd taps" }
+    set e [expr {[tcl::mathop::+ {*}$even] / double([llength $even])}]
+    set o [expr {[tcl::mathop::+ {*}$odd] / double([llength $odd])}]
+    return [list [expr {($e - $o) / 2.0}] [expr {($e + $o) / 2.0}]]
+}
+
 # Returns a dict keyed by code with taps, delays, skews, powers and stages.
 proc parse {lines vdd} {
     set result [dict create]
@@ -194,11 +232,12 @@ proc parse {lines vdd} {
             dict set result $code tap $tap [list \
                 [unwrap [expr {($p_rise - $clk_rise) * 1e12}] $first] \
                 [expr {($p_fall - $clk_fall) * 1e12}] \
-                [expr {($p_rise - $n_fall) * 1e12}] \
-                [expr {($p_fall - $n_rise) * 1e12}] \
+                [rail_skew [expr {($p_rise - $n_fall) * 1e12}]] \
+                [rail_skew [expr {($p_fall - $n_rise) * 1e12}]] \
                 [expr {-$i_line * $vdd * 1e3}] \
                 [expr {-$i_bias * $vdd * 1e3}] \
-                [expr {$i_ref * 1e6}]]
+                [expr {$i_ref * 1e6}] \
+                [spacing_error $clk_rise $clk_fall $p_rise $n_rise]]
         } elseif {[string match "STAGE *" $line]} {
             set f [lrange $line 1 end]
             lassign $f code k
@@ -215,6 +254,7 @@ proc parse {lines vdd} {
 # Summary of one code: unwrapped delays, span, steps and worst figures.
 proc summary {result code} {
     set delays {}
+    set spacings {}
     set skew 0.0
     set power 0.0
     set bias 0.0
@@ -222,7 +262,8 @@ proc summary {result code} {
     if {![dict exists $result $code tap]} { return {} }
     set taps [lsort -integer [dict keys [dict get $result $code tap]]]
     foreach tap $taps {
-        lassign [dict get $result $code tap $tap] rise fall skew_rise skew_fall p b i
+        lassign [dict get $result $code tap $tap] rise fall skew_rise skew_fall p b i spacing
+        lappend spacings $tap $spacing
         lappend delays $tap $rise
         foreach s [list $skew_rise $skew_fall] {
             if {abs($s) > abs($skew)} { set skew $s }
@@ -240,7 +281,13 @@ proc summary {result code} {
         }
     }
     set d [dict create {*}$delays]
-    set summary [dict create delays $delays skew $skew power $power bias $bias iref $iref steps $stepsList]
+    set summary [dict create delays $delays skew $skew power $power bias $bias iref $iref steps $stepsList \
+                     spacings $spacings]
+    if {[catch {spacing_parts $spacings} parts] == 0} {
+        lassign $parts offset alternation
+        dict set summary spacing_offset $offset
+        dict set summary spacing_alternation $alternation
+    }
     if {[dict exists $d 0]} { dict set summary d0 [dict get $d 0] }
     if {[dict exists $d 0] && [dict exists $d 7]} {
         dict set summary span [expr {[dict get $d 7] - [dict get $d 0]}]
@@ -292,6 +339,11 @@ proc main {argv} {
                 [dict get $s mismatch] [dict get $s skew] [dict get $s power] [dict get $s bias]]
             puts $report "          taps (ps) [join $taps { }]"
             puts $report "          steps (ps) [join [lmap x [dict get $s steps] {format %.1f $x}] { }]"
+            puts $report "          odd-phase spacing (ps) [join [lmap {t x} [dict get $s spacings] {format %.1f $x}] { }]"
+            if {[dict exists $s spacing_offset]} {
+                puts $report [format "          spacing offset %.1f ps  alternation %.1f ps" \
+                    [dict get $s spacing_offset] [dict get $s spacing_alternation]]
+            }
         }
         flush $report
     }

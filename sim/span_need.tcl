@@ -83,6 +83,16 @@ proc main_span {argv} {
     return $status
 }
 
+# which netlists the runs took
+proc view {} {
+    set drawn {}
+    foreach cell {gilt_delay_line gilt_span_dac} {
+        if {[netlist $cell] ne [file join $::root build xschem $cell.spice]} { lappend drawn $cell }
+    }
+    if {[llength $drawn] == 0} { return "all of them schematic" }
+    return "with [join $drawn { and }] extracted from the layout (C only) and the reference schematic"
+}
+
 proc write_rst {folder rows misses total} {
     set path [file join $::root doc span_need.rst]
     set out [open $path w]
@@ -99,8 +109,8 @@ proc write_rst {folder rows misses total} {
     puts $out "with 20 fF. The clock is 800 MHz from a 50 ohm source with 40 ps edges. The span is"
     puts $out "the delay of tap 7 less that of tap 0, from clk to the rising edge of dclk_p. The"
     puts $out "trim search picks the code whose span is closest to [format %.3f $::target] ps, and"
-    puts $out "the picked code must lie in codes 1 to 6. All figures are schematic, from the"
-    puts $out "decks in build/span (CPU time [format %.0f $total] s in all)."
+    puts $out "the picked code must lie in codes 1 to 6. The figures are from the decks in"
+    puts $out "build/span (CPU time [format %.0f $total] s in all), [view]."
     puts $out ""
     puts $out "2 Results"
     puts $out "---------"

@@ -38,7 +38,7 @@ C {lab_pin.sym} 1020 0 0 0 {name=l18 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 1060 30 0 0 {name=l19 sig_type=std_logic lab=ns}
 C {lab_pin.sym} 1060 0 0 0 {name=l20 sig_type=std_logic lab=vss}
 T {core 4x device, one of four units} 1020 40 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 1300 0 0 0 {name=RS model=res_high_po spiceprefix=X mult=1 W=0.35 L=12.0}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1300 0 0 0 {name=RS model=res_high_po_0p35 spiceprefix=X mult=1 L=12.0}
 C {lab_pin.sym} 1300 -30 0 0 {name=l21 sig_type=std_logic lab=ns}
 C {lab_pin.sym} 1300 30 0 0 {name=l22 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1280 0 0 0 {name=l23 sig_type=std_logic lab=vss}
@@ -105,7 +105,7 @@ C {lab_pin.sym} 1020 320 0 0 {name=l61 sig_type=std_logic lab=ve}
 C {lab_pin.sym} 1060 290 0 0 {name=l62 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1060 320 0 0 {name=l63 sig_type=std_logic lab=vdd}
 T {drives RV to the V_GS of MA} 1020 360 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 1300 320 0 0 {name=RV model=res_high_po spiceprefix=X mult=1 W=0.35 L=84}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1300 320 0 0 {name=RV model=res_high_po_0p35 spiceprefix=X mult=1 L=84}
 C {lab_pin.sym} 1300 290 0 0 {name=l64 sig_type=std_logic lab=vg}
 C {lab_pin.sym} 1300 350 0 0 {name=l65 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1280 320 0 0 {name=l66 sig_type=std_logic lab=vss}

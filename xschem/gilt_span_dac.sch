@@ -7,7 +7,7 @@ E {}
 T {gilt_span_dac: binary cascoded span DAC, line bias mirrors} -600 -200 0 0 0.3 0.3 {}
 T {iref is sunk. Output current is (13 + 2 trim) units of iref/10.} -600 -170 0 0 0.3 0.3 {}
 T {The cascode gate is iref itself, one resistor drop above the mirror gate.} -600 -140 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po.sym} 0 0 0 0 {name=RCAS model=res_high_po spiceprefix=X mult=1 W=0.35 L=8}
+C {sky130_fd_pr/res_high_po_0p35.sym} 0 0 0 0 {name=RCAS model=res_high_po_0p35 spiceprefix=X mult=1 L=8}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 sig_type=std_logic lab=iref}
 C {lab_pin.sym} 0 30 0 0 {name=l2 sig_type=std_logic lab=ng}
 C {lab_pin.sym} -20 0 0 0 {name=l3 sig_type=std_logic lab=vss}
@@ -558,32 +558,50 @@ C {lab_pin.sym} 240 2400 0 0 {name=l365 sig_type=std_logic lab=trim[2]}
 C {lab_pin.sym} 280 2430 0 0 {name=l366 sig_type=std_logic lab=dc26}
 C {lab_pin.sym} 280 2400 0 0 {name=l367 sig_type=std_logic lab=vss}
 T {trim bit 2 unit, switch} 240 2440 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 520 2400 0 0 {name=MPD model=pfet_01v8 spiceprefix=X  W=4.0 L=0.3 nf=1 mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} 520 2400 0 0 {name=MPDa model=pfet_01v8 spiceprefix=X  W=2.0 L=0.3 nf=1 mult=1}
 C {lab_pin.sym} 540 2430 0 0 {name=l368 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 500 2400 0 0 {name=l369 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 540 2370 0 0 {name=l370 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 540 2400 0 0 {name=l371 sig_type=std_logic lab=vdd}
-T {vbp diode, L matches the line headers} 500 2440 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 780 2400 0 0 {name=MPM model=pfet_01v8 spiceprefix=X  W=4.0 L=0.3 nf=1 mult=1}
-C {lab_pin.sym} 800 2430 0 0 {name=l372 sig_type=std_logic lab=vbn}
+T {vbp diode, one of two units, L matches the line headers} 500 2440 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 780 2400 0 0 {name=MPDb model=pfet_01v8 spiceprefix=X  W=2.0 L=0.3 nf=1 mult=1}
+C {lab_pin.sym} 800 2430 0 0 {name=l372 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 760 2400 0 0 {name=l373 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 800 2370 0 0 {name=l374 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 800 2400 0 0 {name=l375 sig_type=std_logic lab=vdd}
-T {copies the span current to the vbn diode} 760 2440 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 2400 0 0 {name=MND model=nfet_01v8 spiceprefix=X  W=2.0 L=0.3 nf=1 mult=1}
-C {lab_pin.sym} 1060 2370 0 0 {name=l376 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 1020 2400 0 0 {name=l377 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 1060 2430 0 0 {name=l378 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1060 2400 0 0 {name=l379 sig_type=std_logic lab=vss}
-T {vbn diode, L matches the line footers} 1020 2440 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 2400 0 0 {name=CBP model=cap_mim_m3_1 spiceprefix=X MF=1 W=10 L=10}
-C {lab_pin.sym} 1300 2370 0 0 {name=l380 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 1300 2430 0 0 {name=l381 sig_type=std_logic lab=vdd}
-T {holds vbp against header gate kick from 20 stages} 1280 2440 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 2560 0 0 {name=CBN model=cap_mim_m3_1 spiceprefix=X MF=1 W=10 L=10}
-C {lab_pin.sym} 0 2530 0 0 {name=l382 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 0 2590 0 0 {name=l383 sig_type=std_logic lab=vss}
-T {holds vbn against footer gate kick from 20 stages} -20 2600 0 0 0.15 0.15 {}
+T {vbp diode, one of two units, L matches the line headers} 760 2440 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 2400 0 0 {name=MPMa model=pfet_01v8 spiceprefix=X  W=2.0 L=0.3 nf=1 mult=1}
+C {lab_pin.sym} 1060 2430 0 0 {name=l376 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 1020 2400 0 0 {name=l377 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 1060 2370 0 0 {name=l378 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1060 2400 0 0 {name=l379 sig_type=std_logic lab=vdd}
+T {span copy to the vbn diode, one of two units} 1020 2440 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 2400 0 0 {name=MPMb model=pfet_01v8 spiceprefix=X  W=2.0 L=0.3 nf=1 mult=1}
+C {lab_pin.sym} 1320 2430 0 0 {name=l380 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 1280 2400 0 0 {name=l381 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 1320 2370 0 0 {name=l382 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1320 2400 0 0 {name=l383 sig_type=std_logic lab=vdd}
+T {span copy to the vbn diode, one of two units} 1280 2440 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2560 0 0 {name=MNDa model=nfet_01v8 spiceprefix=X  W=1.2 L=0.3 nf=1 mult=1}
+C {lab_pin.sym} 20 2530 0 0 {name=l384 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} -20 2560 0 0 {name=l385 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 20 2590 0 0 {name=l386 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 2560 0 0 {name=l387 sig_type=std_logic lab=vss}
+T {vbn diode, one of two units, W sets the odd-phase spacing} -20 2600 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 260 2560 0 0 {name=MNDb model=nfet_01v8 spiceprefix=X  W=1.2 L=0.3 nf=1 mult=1}
+C {lab_pin.sym} 280 2530 0 0 {name=l388 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 240 2560 0 0 {name=l389 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 280 2590 0 0 {name=l390 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 280 2560 0 0 {name=l391 sig_type=std_logic lab=vss}
+T {vbn diode, one of two units, W sets the odd-phase spacing} 240 2600 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 520 2560 0 0 {name=CBP model=cap_mim_m3_1 spiceprefix=X MF=1 W=10 L=10}
+C {lab_pin.sym} 520 2530 0 0 {name=l392 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 520 2590 0 0 {name=l393 sig_type=std_logic lab=vdd}
+T {holds vbp against header gate kick from 20 stages} 500 2600 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 780 2560 0 0 {name=CBN model=cap_mim_m3_1 spiceprefix=X MF=1 W=10 L=10}
+C {lab_pin.sym} 780 2530 0 0 {name=l394 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 780 2590 0 0 {name=l395 sig_type=std_logic lab=vss}
+T {holds vbn against footer gate kick from 20 stages} 760 2600 0 0 0.15 0.15 {}
 C {iopin.sym} -300 -200 0 0 {name=p384 lab=vdd}
 C {iopin.sym} -300 -180 0 0 {name=p385 lab=vss}
 C {ipin.sym} -300 -160 0 0 {name=p386 lab=iref}
