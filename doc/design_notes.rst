@@ -299,7 +299,8 @@ dclk_n comes after that of dclk_p, which is where the divider's odd phases
 fall, and splits it into a part that changes sign with the tap parity (duty
 offset and rail skew, which moves every step) and a part that keeps it (duty
 alternation, which moves only the wraps). Table 4.1 gives the first part at
-code 3 for widths of the two vbn diode units (schematic).
+code 3 for widths of the two vbn diode units (schematic, the line_char decks
+with the DAC netlist changed for each width).
 
 .. table:: Table 4.1 Parity-changing part of the odd-phase spacing, ps
 
@@ -309,7 +310,7 @@ code 3 for widths of the two vbn diode units (schematic).
    1.0 um         -10.8   -14.2    -5.2
    1.1 um         -4.6    -8.2     -0.7
    1.15 um        -1.5    -5.0     +1.5
-   1.2 um         +1.4    -1.6     +3.8
+   1.2 um         +1.4    -1.6     +3.7
    1.3 um         +7.3    +6.6     +10.2
    =============  ======  =======  ======
 
@@ -449,6 +450,47 @@ reported as two unmatched nets. In the compact line, logic rows with routing
 channels and long vertical links put 6.8 to 8.2 fF on each tap gate output and
 13.6 fF on each rail, which made d0 1.18 ns at tt and the steps alternate
 65/147 ps; the logic was redrawn as abutting gate rows.
+
+5.7 Span need of the extracted line
+-----------------------------------
+
+With the drawn line and DAC extracted, every span-need point picks code 7
+(``doc/span_need.rst``): the span at code 7 is 604.9 ps at tt, 726.8 ps at
+ss_cold and 840.5 ps at ff_hot_rhigh against 546.875 ps, and four fast points
+give no edge at code 0. Seven instead of ten input diode units (43% more
+current in every unit, the DAC netlist edited for the trial) moved tt and
+ff_hot to code 5, but ss_cold still spanned 612 ps at code 7 (extracted line,
+span-need decks at the three corners). The need at ss_cold lies about five
+codes above that at tt, more than the range allows with one code spare at
+each end, so a larger current alone does not re-centre the drawn line. The
+stage's current-independent delay, which the footer-node and tap wiring
+raise, must come down, or the trim range widen, before the base units are
+chosen.
+
+5.8 Reset capture window of the extracted line
+----------------------------------------------
+
+``sim/capture_margin.tcl`` reads d0 and d7 of the line at the trim code each
+point picks and the retime flop's tcq and the capture flop's setup and hold
+from the divider's runs at the same point, and gives the early margin
+d0 - tcq - setup and the late margin 1250 ps + tcq - d7 - hold. Table 5.3
+gives the three corners and the worst crossings.
+
+.. table:: Table 5.3 Capture margins, ps (schematic / extracted line)
+
+   ============  ===========  ==========  =============  =============
+   Point         Code         d0          Early margin   Late margin
+   ============  ===========  ==========  =============  =============
+   tt            1 / 7        713 / 828   268 / 382      359 / 209
+   ss_cold       4 / 7        954 / 1185  224 / 454      365 / -46
+   ff_hot        3 / 7        573 / 674   254 / 355      411 / 235
+   ss_hot_lv     3 / 7        963 / 1181  281 / 499      331 / -26
+   ff_hot_rhigh  7 / 7        569 / 720   250 / 401      431 / -24
+   ============  ===========  ==========  =============  =============
+
+The extracted line picks code 7 because it cannot reach the span target
+(section 5.7), so its d7 runs long and the late side fails at three points.
+The divider and retime flop are schematic in both runs.
 
 6. Benches and CI cost
 ======================

@@ -334,8 +334,15 @@ table gives each finding and its present state. Open findings are listed in
    * - C7
      - The reset capture window shrinks as extraction lengthens d0.
      - risks every row after extraction
-     - Open until the core is extracted.
-     - capture bench on the extracted core
+     - Open. ``sim/capture_margin.tcl`` takes d0 and d7 at the picked trim
+       code from the line and tcq, setup and hold from the divider's own
+       runs at each corner and crossing. On the schematic the window leaves
+       at least 224 ps early and 331 ps late at all eight points. On the
+       extracted line, which picks code 7 everywhere, the late side fails
+       at ss_cold (-45.9 ps), ss_hot_lv (-26.0 ps) and ff_hot_rhigh
+       (-23.8 ps). The release must be retimed through a replica of d0, or
+       d0 shortened, before the layout is given to the channel.
+     - capture margin run (schematic and extracted line)
    * - C8
      - The test runner passed when a test file failed to load, and several
        broken measurement copies passed every test.

@@ -237,6 +237,14 @@ rusage
     return $text
 }
 
+proc retime_tcq {corner data} {
+    global corners period launch_index start_offset
+    set half [expr {[dict get $corners $corner vdd] / 2}]
+    set launch [expr {$start_offset + $launch_index * $period}]
+    set rst_fall [first_after [crossings $data v(rst) $half fall] [expr {$launch - 0.1}]]
+    return [expr {($rst_fall - $launch) * 1000}]
+}
+
 proc main_figures {corner data} {
     global corners period lo step launch_index start_offset window code_start code_dwell code_skew stop line_max
     set c [dict get $corners $corner]
@@ -247,8 +255,7 @@ proc main_figures {corner data} {
     set r [dict create]
 
     # retime and capture
-    set rst_fall [first_after [crossings $data v(rst) $half fall] [expr {$launch - 0.1}]]
-    dict set r retime_tcq_ps [expr {($rst_fall - $launch) * 1000}]
+    dict set r retime_tcq_ps [retime_tcq $corner $data]
     foreach side {a b} node {v(dclk_pa) v(dclk_pb)} {
         set release [first_after [crossings $data v(xdiv$side.hold) $half fall] $launch]
         set capture [last_before [crossings $data $node $half rise] $release]
@@ -482,62 +489,63 @@ proc bisect {corner kind rst_from} {
 # -----------------------------------------------------------------------------
 # Corner loop
 # -----------------------------------------------------------------------------
+# Runs only as the main script, so that other scripts can source the procs.
 
-cd $outdir
-spiceinit
-set report {}
-foreach corner $chosen {
-    if {![dict exists $corners $corner]} { error "unknown corner $corner" }
-    set figures [main_figures $corner [run_deck divider_main_$corner [main_deck $corner]]]
+if {[info script] eq $::argv0} {
+    cd $outdir
+    spiceinit
+    set report {}
+    foreach corner $chosen {
+        if {![dict exists $corners $corner]} { error "unknown corner $corner" }
+        set figures [main_figures $corner [run_deck divider_main_$corner [main_deck $corner]]]
 
-    set worst_start 0.0
-    set vdd [dict get $corners $corner vdd]
-    foreach state [dict keys $retime_states] {
-        set data [run_deck divider_retime_${corner}_$state [retime_deck $corner $state]]
-        set high [crossings $data v(rst) [expr {$vdd / 2}] rise]
-        set low [crossings $data v(rst) [expr {$vdd / 2}] fall 0.1]
-        set last_rise [expr {[llength $high] ? [lindex $high end] : 0.0}]
-        set final [lindex [dict get $data v(rst)] end]
-        if {$final < 0.9 * $vdd || ([llength $low] && [lindex $low end] > $last_rise)} { set last_rise 1e9 }
-        if {$last_rise > $worst_start} { set worst_start $last_rise }
-        dict set figures retime_high_ns_$state [format %.3f $last_rise]
-    }
-    dict set figures retime_high_after_two_edges [expr {$worst_start < 1.77 + 0.8 ? "yes" : "no"}]
+        set worst_start 0.0
+        set vdd [dict get $corners $corner vdd]
+        foreach state [dict keys $retime_states] {
+            set data [run_deck divider_retime_${corner}_$state [retime_deck $corner $state]]
+            set high [crossings $data v(rst) [expr {$vdd / 2}] rise]
+            set low [crossings $data v(rst) [expr {$vdd / 2}] fall 0.1]
+            set last_rise [expr {[llength $high] ? [lindex $high end] : 0.0}]
+            set final [lindex [dict get $data v(rst)] end]
+            if {$final < 0.9 * $vdd || ([llength $low] && [lindex $low end] > $last_rise)} { set last_rise 1e9 }
+            if {$last_rise > $worst_start} { set worst_start $last_rise }
+            dict set figures retime_high_ns_$state [format %.3f $last_rise]
+        }
+        dict set figures retime_high_after_two_edges [expr {$worst_start < 1.77 + 0.8 ? "yes" : "no"}]
 
-    foreach kind {setup hold} {
-        foreach rst_from [list $vdd 0] tag {release assert} {
-            lassign [bisect $corner $kind $rst_from] value reference
-            dict set figures capture_${kind}_${tag}_ps $value
-            if {$reference ne ""} { dict set figures capture_tcq_${tag}_ps $reference }
+        foreach kind {setup hold} {
+            foreach rst_from [list $vdd 0] tag {release assert} {
+                lassign [bisect $corner $kind $rst_from] value reference
+                dict set figures capture_${kind}_${tag}_ps $value
+                if {$reference ne ""} { dict set figures capture_tcq_${tag}_ps $reference }
+            }
+        }
+
+        # window check with the worst of both directions
+        set setup [expr {max([dict get $figures capture_setup_release_ps], [dict get $figures capture_setup_assert_ps])}]
+        set hold [expr {max([dict get $figures capture_hold_release_ps], [dict get $figures capture_hold_assert_ps])}]
+        set tcq [dict get $figures retime_tcq_ps]
+        set d0 [expr {[dict get $corners $corner d0] * 1000}]
+        dict set figures window_early_margin_ps [expr {$d0 - $tcq - $setup}]
+        dict set figures window_late_margin_ps [expr {1250 + $tcq - $d0 - 547 - $hold}]
+
+        dict for {key value} $figures {
+            if {[string is double -strict $value]} { set value [format %.2f $value] }
+            lappend report [format "%-8s %-36s %s" $corner $key $value]
         }
     }
 
-    # window check with the worst of both directions
-    set setup [expr {max([dict get $figures capture_setup_release_ps], [dict get $figures capture_setup_assert_ps])}]
-    set hold [expr {max([dict get $figures capture_hold_release_ps], [dict get $figures capture_hold_assert_ps])}]
-    set tcq [dict get $figures retime_tcq_ps]
-    set d0 [expr {[dict get $corners $corner d0] * 1000}]
-    dict set figures window_early_margin_ps [expr {$d0 - $tcq - $setup}]
-    dict set figures window_late_margin_ps [expr {1250 + $tcq - $d0 - 547 - $hold}]
+    # report and run times
 
-    dict for {key value} $figures {
-        if {[string is double -strict $value]} { set value [format %.2f $value] }
-        lappend report [format "%-8s %-36s %s" $corner $key $value]
+    set f [open $outdir/divider_char.txt w]
+    foreach line $report { puts $line; puts $f $line }
+    foreach entry $cpu_log {
+        lassign $entry name cpu wall
+        set line [format "cpu %-44s %8.1f s analysis %8.1f s wall" $name $cpu $wall]
+        puts $f $line
     }
+    close $f
+    set total 0.0
+    foreach entry $cpu_log { set total [expr {$total + [lindex $entry 1]}] }
+    puts [format "analysis time of %d runs: %.1f s" [llength $cpu_log] $total]
 }
-
-# -----------------------------------------------------------------------------
-# Report
-# -----------------------------------------------------------------------------
-
-set f [open $outdir/divider_char.txt w]
-foreach line $report { puts $line; puts $f $line }
-foreach entry $cpu_log {
-    lassign $entry name cpu wall
-    set line [format "cpu %-44s %8.1f s analysis %8.1f s wall" $name $cpu $wall]
-    puts $f $line
-}
-close $f
-set total 0.0
-foreach entry $cpu_log { set total [expr {$total + [lindex $entry 1]}] }
-puts [format "analysis time of %d runs: %.1f s" [llength $cpu_log] $total]

@@ -88,10 +88,10 @@ Two commands do all the work on a machine with the tools of section 4:
 | Command | What it does |
 |---|---|
 | `make sim` | the main job: installs gnuplot if it is missing, netlists the schematics, runs the weight, gain and phase benches at typical side by side and draws `doc/gain_law.png` and `doc/phase_sweep.png` |
-| `make check` | the tests: netlists the schematics, runs the Tcl tests of the measurement code, runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending` |
+| `make check` | the tests: netlists the schematics, builds the layouts, runs the Tcl tests of the measurement code, runs `signoff run` on every configuration in `signoff/` (the channel and the drawn core) and prints `signoff/pending` |
 
 Other targets lie outside CI. `make span` writes the span-need table of the
-bare line (`doc/span_need.rst`). `make powerup` ramps the supply with the
+extracted line and DAC (`doc/span_need.rst`). `make powerup` ramps the supply with the
 clock running at tt and ss_cold (section 6). `make layout` builds the drawn
 cells in `build/layout/`, and `make layout-png` draws `doc/gilt_delay_line.png`
 and `doc/gilt_span_dac.png` from them with `layout/plot_layout.py`. `signoff
@@ -135,14 +135,32 @@ tried, which the design failure log records in section 6.
 ## 5 Drawn core
 
 The delay line and the span DAC are drawn by Magic scripts that place the
-kit's device generators (`layout/gilt_delay_line.tcl`,
-`layout/gilt_span_dac.tcl`). Both are clean in the kit's KLayout deck and
-Magic's full rules and match their netlists in LVS, but neither is yet given
-to the sign-off configuration. The extracted line spans 768 ps over seven
-steps at trim code 7 at tt, against 547 ps, because each tap node carries
-4.9 fF of wiring. The DAC is drawn with unit-copy bias diodes that its
-schematic does not have yet. The reasons and figures are in the design
-failure log, section 5.
+kit's device generators (`layout/gilt_delay_line.tcl`, 26.2 x 41.1 um, and
+`layout/gilt_span_dac.tcl`, 174.9 x 10.4 um). `signoff/gilt_null_core.toml`
+signs them off on their own: DRC in the kit's KLayout deck and Magic's full
+rules, LVS, extraction with C only, and one row on each block at the three
+corners, with the DAC fed by the reference's output current at that corner.
+A planted fault (`tests/faults/line_contact_missing.patch`, one missing
+contact on a tap wire) must fail LVS. Table 3 gives the rows of the
+extracted blocks from `signoff run signoff/gilt_null_core.toml` on this
+revision.
+
+| Row | Limit | tt | ss_cold | ff_hot | View |
+|---|---|---|---|---|---|
+| trim_reach_slow: span at trim code 1 (ps) | at least 546.875 | 898.4 | 1027.9 | no figure | extracted |
+| trim_reach_fast: span at trim code 6 (ps) | at most 546.875 | 633.4 | 757.9 | no figure | extracted |
+| dac_dnl: footer-current step error (LSB) | at most 0.5 | 0.016 | 0.042 | 0.028 | extracted |
+
+The verdict is SIGNOFF OPEN with both line rows in `signoff/pending`. The
+extracted line is 35 to 39% slower than its schematic, so the DAC cannot
+reach the span target with its present base units, and at ff_hot and trim
+codes 0 and 1 the line's pulse dies after stage 5. Its logic wiring adds
+168 ps (tt) and 252 ps (ss_cold) to the tap-0 insertion delay, which closes
+the reset capture window at ss_cold. The channel benches of
+`signoff/gilt_null.toml` therefore still simulate the schematics of both
+cells, until the DAC is re-centred and the release repaired. The figures and
+reasons are in the design failure log, section 5, and the span-need table of
+the extracted line is `doc/span_need.rst`.
 
 ![Delay line](doc/gilt_delay_line.png)
 ![Span DAC](doc/gilt_span_dac.png)
@@ -156,8 +174,10 @@ and the code words running, releases rst_n 3 us after the ramp and compares
 the LO at (p, w) = (21, 20) with a run that starts from an operating point at
 full supply and releases rst_n on the same clock count modulo four. A divider
 that started a clock late would move the width by 16 codes and the phase by
-16 LSB. Table 3 gives the run of this revision (schematic, `signoff sim`
-with `sim/powerup.toml`, 50 ps step ceiling).
+16 LSB. Table 4 gives the run of the schematics of commit 9b120cf, before
+the span DAC took its unit-copy diodes (`signoff sim` with
+`sim/powerup.toml`, 50 ps step ceiling). It was not run again on this
+revision.
 
 | Corner | Width after power-up (codes) | Width from an operating point (codes) | Phase shift (LSB) | CPU (min) |
 |---|---|---|---|---|
