@@ -456,46 +456,43 @@ proc riser {net x landings} { lappend ::risers [list $net [grid $x] $landings] }
 # offsets -3 f to 3 f from its output contact.
 set f [sd b_n]
 
-# tree, one NAND2 under each tap pair with crossed n stacks
+# Two-input gate of a series stack with its inputs crossed, four devices
+# abutted about the output contact, and a parallel pair beside it.
+proc gate2 {row stack stack_rail single single_rail x in0 in1 out} {
+    set f $::f
+    lassign $stack side role
+    dev $row $side $role [expr {$x - 3*$f}] $in0 $stack_rail -
+    dev $row $side $role [expr {$x - $f}]   $in1 -           @$out
+    dev $row $side $role [expr {$x + $f}]   $in0 @$out       -
+    dev $row $side $role [expr {$x + 3*$f}] $in1 -           $stack_rail
+    lassign $single side role
+    dev $row $side $role [expr {$x - $f}]   $in1 $single_rail @$out
+    dev $row $side $role [expr {$x + $f}]   $in0 @$out        $single_rail
+}
+
+# tree, one NAND2 under each tap pair
 for {set j 0} {$j < 4} {incr j} {
     set x  [expr {($a_x([expr {2*$j}]) + $a_x([expr {2*$j + 1}])) / 2.0}]
     set ae a.[expr {2*$j}]
     set ao a.[expr {2*$j + 1}]
-    dev tree n b_n [expr {$x - 3*$f}] $ae vss   -
-    dev tree n b_n [expr {$x - $f}]   $ao -     @b.$j
-    dev tree n b_n [expr {$x + $f}]   $ae @b.$j -
-    dev tree n b_n [expr {$x + 3*$f}] $ao -     vss
-    dev tree p b_p [expr {$x - $f}]   $ao vdd   @b.$j
-    dev tree p b_p [expr {$x + $f}]   $ae @b.$j vdd
+    gate2 tree {n b_n} vss {p b_p} vdd $x $ae $ao b.$j
     set b_x($j) $x
     riser $ae $a_x([expr {2*$j}])     [list top $a_top pad tree]
     riser $ao $a_x([expr {2*$j + 1}]) [list top $a_top pad tree]
     riser b.$j $x {contact tree p contact tree n pad merge}
 }
 
-# NOR2 of each pair of b, crossed p stacks
+# NOR2 of each pair of b
 for {set j 0} {$j < 2} {incr j} {
     set x  [expr {($b_x([expr {2*$j}]) + $b_x([expr {2*$j + 1}])) / 2.0}]
-    set be b.[expr {2*$j}]
-    set bo b.[expr {2*$j + 1}]
-    dev merge p c_p [expr {$x - 3*$f}] $be vdd   -
-    dev merge p c_p [expr {$x - $f}]   $bo -     @c.$j
-    dev merge p c_p [expr {$x + $f}]   $be @c.$j -
-    dev merge p c_p [expr {$x + 3*$f}] $bo -     vdd
-    dev merge n c_n [expr {$x - $f}]   $bo vss   @c.$j
-    dev merge n c_n [expr {$x + $f}]   $be @c.$j vss
+    gate2 merge {p c_p} vdd {n c_n} vss $x b.[expr {2*$j}] b.[expr {2*$j + 1}] c.$j
     set c_x($j) $x
     riser c.$j $x {contact merge n contact merge p pad merge}
 }
 
 # NAND2 of c0 and c1
 set xm [expr {($c_x(0) + $c_x(1)) / 2.0}]
-dev merge n mx_n [expr {$xm - 3*$f}] c.0 vss -
-dev merge n mx_n [expr {$xm - $f}]   c.1 -   @mx
-dev merge n mx_n [expr {$xm + $f}]   c.0 @mx -
-dev merge n mx_n [expr {$xm + 3*$f}] c.1 -   vss
-dev merge p mx_p [expr {$xm - $f}]   c.1 vdd @mx
-dev merge p mx_p [expr {$xm + $f}]   c.0 @mx vdd
+gate2 merge {n mx_n} vss {p mx_p} vdd $xm c.0 c.1 mx
 riser mx $xm {contact merge n contact merge p track split p pad split track split n}
 
 # Splitter about mx, rail a on the left and rail b on the right, with the
