@@ -320,7 +320,16 @@ against 0.294, 0.297 and 0.281 LSB at 1.0 um. At ss_cold the worst step is a
 single code (p = 43). At ff_hot the duty alternation grew to about 16 ps and
 the taps run 7.5% long in the sweep while the trim search, with the dividers
 held in reset, measured the span 2.1% long, so the running line is slower
-than the one the trim search measures there.
+than the one the trim search measures there. The widths then come out long,
+and the gain law at ff_hot rose from 0.0066 to 0.0227 A against the source,
+over its limit of 0.02 A (gain bench, CI run of commit b7de43d). The cause
+of the difference between the held and the running line is not found yet.
+The gain bench at ff_hot alone gave 0.0149 A with 1.0 um units and 0.0071 A
+with 1.1 um units (schematic, trim codes 3 and 4), where the parity-changing
+part of the spacing is -4.6, -8.2 and -0.7 ps. At 1.1 um the phase bench
+gave 0.174 LSB at tt and 0.177 LSB at ff_hot (trim codes 2 and 4); ss_cold,
+the weights and the mismatch samples were not run at 1.1 um, so the units
+stay at 1.2 um until they are.
 
 
 5. Drawn core
