@@ -343,6 +343,8 @@ proc main {argv} {
             if {[dict exists $s spacing_offset]} {
                 puts $report [format "          spacing offset %.1f ps  alternation %.1f ps" \
                     [dict get $s spacing_offset] [dict get $s spacing_alternation]]
+            } else {
+                puts $report "          spacing offset and alternation not computed: taps of one parity only"
             }
         }
         flush $report
