@@ -151,14 +151,14 @@ rules, LVS, extraction with C only, and one row on each block at the three
 corners, with the DAC fed by the reference's output current at that corner.
 A planted fault (`tests/faults/line_contact_missing.patch`, one missing
 contact on a tap wire) must fail LVS. Table 3 gives the rows of the
-extracted blocks from `signoff run signoff/gilt_null_core.toml` on this
-revision.
+extracted blocks from `signoff run signoff/gilt_null_core.toml` in the CI
+run of commit 32afc3e.
 
 | Row | Limit | tt | ss_cold | ff_hot | View |
 |---|---|---|---|---|---|
 | trim_reach_slow: span at trim code 1 (ps) | at least 546.875 | 898.4 | 1027.9 | no figure | extracted |
 | trim_reach_fast: span at trim code 6 (ps) | at most 546.875 | 633.4 | 757.9 | no figure | extracted |
-| dac_dnl: footer-current step error (LSB) | at most 0.5 | 0.016 | 0.042 | 0.028 | extracted |
+| dac_dnl: footer-current step error (LSB) | at most 0.5 | 0.028 | 0.042 | 0.016 | extracted |
 
 The verdict is SIGNOFF OPEN with both line rows in `signoff/pending`. The
 extracted line is 35 to 39% slower than its schematic, so the DAC cannot
