@@ -12,7 +12,7 @@ array set size {
     mirror   {nfet_01v8  1.0   2.0}
     cascode  {nfet_01v8  1.0   0.5}
     switch   {nfet_01v8  0.5   0.15}
-    ndiode   {nfet_01v8  1.2   0.3}
+    ndiode   {nfet_01v8  1.1   0.3}
     pdiode   {pfet_01v8  2.0   0.3}
     rcas     {res_high_po_0p35  0.35  8.0}
     cap      {cap_mim_m3_1  10.0  10.0}

@@ -582,13 +582,13 @@ C {lab_pin.sym} 1280 2400 0 0 {name=l381 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 1320 2370 0 0 {name=l382 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1320 2400 0 0 {name=l383 sig_type=std_logic lab=vdd}
 T {span copy to the vbn diode, one of two units} 1280 2440 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 2560 0 0 {name=MNDa model=nfet_01v8 spiceprefix=X  W=1.2 L=0.3 nf=1 mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2560 0 0 {name=MNDa model=nfet_01v8 spiceprefix=X  W=1.1 L=0.3 nf=1 mult=1}
 C {lab_pin.sym} 20 2530 0 0 {name=l384 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} -20 2560 0 0 {name=l385 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 20 2590 0 0 {name=l386 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 2560 0 0 {name=l387 sig_type=std_logic lab=vss}
 T {vbn diode, one of two units, L matches the line footers, W balances the odd-phase spacing} -20 2600 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 260 2560 0 0 {name=MNDb model=nfet_01v8 spiceprefix=X  W=1.2 L=0.3 nf=1 mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 260 2560 0 0 {name=MNDb model=nfet_01v8 spiceprefix=X  W=1.1 L=0.3 nf=1 mult=1}
 C {lab_pin.sym} 280 2530 0 0 {name=l388 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 240 2560 0 0 {name=l389 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 280 2590 0 0 {name=l390 sig_type=std_logic lab=vss}
