@@ -19,7 +19,7 @@ interp create divider
 divider eval [list set argv [list $folder]]
 divider eval [list set argv0 $argv0]
 divider eval [list source [file join $root sim divider_char.tcl]]
-divider eval {cd $outdir; spiceinit}
+divider eval {check_netlists; cd $outdir; spiceinit}
 
 # Only tcq is read from the start run. The retime edge is launched at 11.77 ns,
 # so the run stops at 14 ns, before the code steps of the full divider run.

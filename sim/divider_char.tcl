@@ -11,10 +11,12 @@ set models  $pdkroot/sky130A/libs.tech/combined
 
 set divider_net $root/build/xschem/gilt_divider.spice
 set retime_net  $root/build/xschem/gilt_reset_retime.spice
-foreach net [list $divider_net $retime_net] {
-    if {![file exists $net]} { error "missing netlist $net, run make netlist first" }
+
+proc check_netlists {} {
+    foreach net [list $::divider_net $::retime_net] {
+        if {![file exists $net]} { error "missing netlist $net, run make netlist first" }
+    }
 }
-file mkdir $outdir
 
 # -----------------------------------------------------------------------------
 # Corners
@@ -461,26 +463,48 @@ proc capture_result {corner name rst_from offset} {
     return [expr {[llength $moved] ? ([lindex $moved 0] - $test_edge) * 1000 : 1e9}]
 }
 
+# Halves the interval from a passing to a failing offset. A boundary that the
+# search never brackets lies outside the range and gives no figure.
+proc search {good bad steps test} {
+    set range [list $good $bad]
+    set moved_good 0
+    set moved_bad 0
+    for {set i 0} {$i < $steps} {incr i} {
+        set middle [expr {($good + $bad) / 2.0}]
+        if {[{*}$test $i $middle]} {
+            set good $middle
+            set moved_good 1
+        } else {
+            set bad $middle
+            set moved_bad 1
+        }
+    }
+    if {!($moved_good && $moved_bad)} {
+        error "search: no boundary between [lindex $range 0] and [lindex $range 1]"
+    }
+    return $good
+}
+
+proc capture_pass {corner kind tag rst_from reference i offset} {
+    set tcq [capture_result $corner divider_capture_${corner}_${tag}_${kind}_$i $rst_from $offset]
+    if {$kind eq "setup"} { return [expr {$tcq < 1.1 * $reference}] }
+    return [expr {$tcq > 600}]
+}
+
 proc bisect {corner kind rst_from} {
-    global test_edge
     set tag [expr {$rst_from > 0 ? "release" : "assert"}]
+    set reference {}
     if {$kind eq "setup"} {
         set reference [capture_result $corner divider_capture_${corner}_${tag}_ref $rst_from -500]
         if {$reference > 1e8} { error "$corner: capture fails with 500 ps of setup" }
-        set good -500.0; set bad 150.0
+        lassign {-500.0 150.0} good bad
     } else {
-        set good 300.0; set bad -400.0
+        lassign {300.0 -400.0} good bad
     }
-    for {set i 0} {$i < 8} {incr i} {
-        set middle [expr {($good + $bad) / 2}]
-        set tcq [capture_result $corner divider_capture_${corner}_${tag}_${kind}_$i $rst_from $middle]
-        if {$kind eq "setup"} {
-            set pass [expr {$tcq < 1.1 * $reference}]
-        } else {
-            set pass [expr {$tcq > 600}]
-        }
-        if {$pass} { set good $middle } else { set bad $middle }
+    if {[catch {search $good $bad 8 [list capture_pass $corner $kind $tag $rst_from $reference]} good]} {
+        error "$corner $kind $tag: $good"
     }
+
     # setup is the data lead before the clock, hold the lag after it
     if {$kind eq "setup"} { return [list [expr {-$good}] $reference] }
     return [list $good {}]
@@ -492,6 +516,8 @@ proc bisect {corner kind rst_from} {
 # Runs only as the main script, so that other scripts can source the procs.
 
 if {[info script] eq $::argv0} {
+    check_netlists
+    file mkdir $outdir
     cd $outdir
     spiceinit
     set report {}

@@ -60,13 +60,21 @@ proc header {name} {
 # every run checks that iref is live.
 
 # GILT_EXTRACTED names a folder of extracted netlists (signoff extract --to);
-# a cell found there replaces its schematic netlist.
+# a cell found there replaces its schematic netlist, and the report names the
+# view of every cell.
 proc netlist {cell} {
     if {[info exists ::env(GILT_EXTRACTED)] && $::env(GILT_EXTRACTED) ne ""} {
         set path [file normalize [file join $::env(GILT_EXTRACTED) $cell.spice]]
         if {[file exists $path]} { return $path }
     }
     return [file join $::root build xschem $cell.spice]
+}
+
+proc views {} {
+    lmap cell {gilt_reference gilt_span_dac gilt_delay_line} {
+        set view [expr {[string match */build/xschem/* [netlist $cell]] ? "schematic" : "extracted"}]
+        list $cell $view
+    }
 }
 
 proc deck {corner codes taps stages} {
@@ -120,6 +128,7 @@ CBP     vbp     vdd     0.3p
             append text "alterparam code=$code\nalterparam tap=$tap\nreset\n"
             append text "tran 2p 4.6n 0 10p\n"
             append text "meas tran top max v(dp) from=1.5n to=4.6n\nlet half = top / 2\n"
+            append text "meas tran bottom min v(dp) from=1.5n to=4.6n\n"
             append text "meas tran clk_rise when v(clk)=half rise=2\n"
             append text "meas tran clk_fall when v(clk)=half fall=2\n"
             append text "meas tran p_rise when v(dp)=half rise=1 td=clk_rise\n"
@@ -132,7 +141,7 @@ CBP     vbp     vdd     0.3p
             append text "meas tran i_bias avg i(VDD) from=2.1n to=4.6n\n"
             append text "meas tran i_ref avg i(VMEAS) from=2.1n to=4.6n\n"
             append text "echo \"RUN $code $tap \$&clk_rise \$&clk_fall \$&p_rise \$&n_fall"
-            append text " \$&p_fall \$&n_rise \$&i_line \$&i_bias \$&i_ref \$&top \$&clk_first \$&p_first\"\n"
+            append text " \$&p_fall \$&n_rise \$&i_line \$&i_bias \$&i_ref \$&top \$&bottom \$&clk_first \$&p_first\"\n"
             if {$stages && $tap == 0} {
                 for {set k 0} {$k < 8} {incr k} {
                     set in [expr {$k == 0 ? "xline.pre" : "xline.t[expr {$k - 1}]"}]
@@ -217,6 +226,14 @@ proc spacing_parts {errors} {
     return [list [expr {($e - $o) / 2.0}] [expr {($e + $o) / 2.0}]]
 }
 
+# An output that stops short of either rail gives no edge worth reading.
+proc swinging {top bottom vdd} {
+    if {![string is double -strict $top] || ![string is double -strict $bottom]} {
+        error "swinging: levels must be numbers"
+    }
+    expr {$top >= 0.8 * $vdd && $bottom <= 0.2 * $vdd}
+}
+
 # Returns a dict keyed by code with taps, delays, skews, powers and stages.
 proc parse {lines vdd} {
     set result [dict create]
@@ -225,9 +242,9 @@ proc parse {lines vdd} {
         if {[string match "RUN *" $line]} {
             set f [lrange $line 1 end]
             lassign $f code tap
-            if {[llength $f] != 14 || ![numbers [lrange $f 2 end]]} { incr failures; continue }
-            lassign [lrange $f 2 end] clk_rise clk_fall p_rise n_fall p_fall n_rise i_line i_bias i_ref top clk_first p_first
-            if {$top < 0.8 * $vdd || $i_ref < 1e-6} { incr failures; continue }
+            if {[llength $f] != 15 || ![numbers [lrange $f 2 end]]} { incr failures; continue }
+            lassign [lrange $f 2 end] clk_rise clk_fall p_rise n_fall p_fall n_rise i_line i_bias i_ref top bottom clk_first p_first
+            if {![swinging $top $bottom $vdd] || $i_ref < 1e-6} { incr failures; continue }
             set first [expr {($p_first - $clk_first) * 1e12}]
             dict set result $code tap $tap [list \
                 [unwrap [expr {($p_rise - $clk_rise) * 1e12}] $first] \
@@ -318,6 +335,7 @@ proc main {argv} {
     file mkdir $folder
     set report [open [file join $folder line_char.txt] w]
     set status 0
+    puts $report "views: [join [lmap pair [views] {join $pair { }}] {, }]"
     foreach corner {tt ss_cold ff_hot} {
         set vdd [lindex [corner_info $corner] 4]
         lassign [run_deck $folder line_$corner [deck $corner {0 3 7} {0 1 2 3 4 5 6 7} 1]] lines seconds

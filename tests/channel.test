@@ -75,14 +75,16 @@ test accuracy-only {a bench that takes no argument refuses one} -body {
 test cpu-seconds-busy-child {a child that computes for a while shows its CPU time, an idle one none} -body {
     set busy [open "|[info nameofexecutable]" r+]
     fconfigure $busy -buffering line
-    puts $busy {set t [clock milliseconds]; while {[clock milliseconds] - $t < 400} {}; puts done}
+    # the child spins until the kernel has booked 0.4 s of its own CPU time,
+    # so the answer does not depend on the machine's load
+    puts $busy {set ticks 0; while {$ticks < 40} {set f [open /proc/self/stat]; set x [split [lindex [split [read $f] )] end]]; close $f; set ticks [expr {[lindex $x 12] + [lindex $x 13]}]}; puts done}
     gets $busy
     set idle [open "|[info nameofexecutable]" r+]
     set used [bench::cpu_seconds [dict create pipe $busy]]
     set rest [bench::cpu_seconds [dict create pipe $idle]]
     close $busy
     close $idle
-    list [expr {$used >= 0.3 && $used < 2.0}] [expr {$rest < 0.1}]
+    list [expr {$used >= 0.4 && $used < 0.6}] [expr {$rest < 0.1}]
 } -result {1 1}
 
 test cpu-seconds-no-process {a session without a simulator fails} -body {
