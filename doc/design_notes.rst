@@ -326,10 +326,31 @@ over its limit of 0.02 A (gain bench, CI run of commit b7de43d). The cause
 of the difference between the held and the running line is not found yet.
 The gain bench at ff_hot alone gave 0.0149 A with 1.0 um units and 0.0071 A
 with 1.1 um units (schematic, trim codes 3 and 4), where the parity-changing
-part of the spacing is -4.6, -8.2 and -0.7 ps. At 1.1 um the phase bench
-gave 0.174 LSB at tt and 0.177 LSB at ff_hot (trim codes 2 and 4); ss_cold,
-the weights and the mismatch samples were not run at 1.1 um, so the units
-stay at 1.2 um until they are.
+part of the spacing is -4.6, -8.2 and -0.7 ps.
+
+The units are now 1.1 um wide, in the schematic and the layout. Table 4.2
+compares the CI run of commit b7de43d (1.2 um) with single-corner runs of
+``signoff sim`` at 1.1 um, all on the schematic. The ss_cold phase and gain,
+the tt gain and the three weighting runs are of commit acf0817. The tt and
+ff_hot phase and the ff_hot gain are the trial runs above, whose DAC netlist
+held the same widths.
+
+.. table:: Table 4.2 vbn diode units of 1.2 and 1.1 um (schematic)
+
+   ==================  ==================  ==================  ==================
+   Row                 tt                  ss_cold             ff_hot
+   ==================  ==================  ==================  ==================
+   phase_dnl (LSB)     0.136 / 0.174       0.322 / 0.281       0.378 / 0.177
+   trim code           3 / 2               6 / 5               4 / 4
+   gain_sine (A)       0.0069 / 0.0078     0.0089 / 0.0094     0.0227 / 0.0071
+   weighting (A)       0.016 / 0.017       0.029 / 0.030       0.028 / 0.012
+   ==================  ==================  ==================  ==================
+
+The phase DNL rises by 0.04 LSB at tt and falls by 0.04 LSB at ss_cold and
+0.20 LSB at ff_hot, and the gain law at ff_hot is back under its target of
+0.012 A. The mismatch samples at 1.1 um come from the CI run. The difference
+between the held and the running line at ff_hot is not explained by this
+change, which only moves the odd-phase spacing that adds to it.
 
 
 5. Drawn core

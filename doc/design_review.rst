@@ -293,8 +293,9 @@ table gives each finding and its present state. Open findings are listed in
      - blocks phase_dnl on the extracted core
      - Open. The schematic now holds the unit-copy bias diodes that the DAC
        layout draws and the width-specific 0.35 um resistors, and the vbn
-       units are 1.2 um wide to balance the odd-phase spacing (design
-       failure log, sections 4.14 and 5.3). The compact line extracts 35 to
+       units are 1.1 um wide, which balances the odd-phase spacing and keeps
+       the gain law at ff_hot within its target (design failure log,
+       sections 4.14 and 5.3). The compact line extracts 35 to
        39% slower than the schematic, so with the present base units the
        extracted line picks code 7 at tt (span-need table of the extracted
        line) and the base units must be re-centred for it.
