@@ -484,10 +484,12 @@ channels and long vertical links put 6.8 to 8.2 fF on each tap gate output and
 5.7 Span need of the extracted line
 -----------------------------------
 
-With the drawn line and DAC extracted, every span-need point picks code 7
-(``doc/span_need.rst``): the span at code 7 is 604.9 ps at tt, 726.8 ps at
-ss_cold and 840.5 ps at ff_hot_rhigh against 546.875 ps, and four fast points
-give no edge at code 0. Seven instead of ten input diode units (43% more
+With the drawn line and DAC extracted and vbn units of 1.2 um, every
+span-need point picked code 7: the span at code 7 was 604.9 ps at tt,
+726.8 ps at ss_cold and 840.5 ps at ff_hot_rhigh against 546.875 ps, and
+four fast points gave no edge at code 0. With the 1.1 um units the spans at
+code 7 are 573.6, 689.5 and 793.1 ps, and only ff_cold_hv (code 6) lies in
+the range (``doc/span_need.rst``). Seven instead of ten input diode units (43% more
 current in every unit, the DAC netlist edited for the trial) moved tt and
 ff_hot to code 5, but ss_cold still spanned 612 ps at code 7 (extracted line,
 span-need decks at the three corners). The need at ss_cold lies about five
