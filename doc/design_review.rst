@@ -68,8 +68,9 @@ The table lists the findings of the first review.
      - risks every row in use
      - rst_n stays low until 3 us after vdd is final, stated in the datasheet.
      - ``make powerup``: vdd ramped in 1 us with clk running and rst_n
-       released 3 us later; no slip at tt or ss_cold (width within 0.04 codes
-       and phase within 0.11 LSB of a run from an operating point, schematic)
+       released 3 us later; no slip at tt or ss_cold (width within 0.09 codes
+       and phase within 0.14 LSB of a run from an operating point, schematic
+       of commit acf0817)
    * - 7
      - Channels reset through their own synchronizers can start a clock apart
        and turn a weight by 90 degrees.

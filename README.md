@@ -183,15 +183,14 @@ and the code words running, releases rst_n 3 us after the ramp and compares
 the LO at (p, w) = (21, 20) with a run that starts from an operating point at
 full supply and releases rst_n on the same clock count modulo four. A divider
 that started a clock late would move the width by 16 codes and the phase by
-16 LSB. Table 4 gives the run of the schematics of commit 9b120cf, before
-the span DAC took its unit-copy diodes (`signoff sim` with
-`sim/powerup.toml`, 50 ps step ceiling). It was not run again on this
-revision.
+16 LSB. Table 4 gives the run of the schematics of commit acf0817, with
+the span DAC's unit-copy diodes and 1.1 um vbn units (`signoff sim` with
+`sim/powerup.toml`, 50 ps step ceiling).
 
 | Corner | Width after power-up (codes) | Width from an operating point (codes) | Phase shift (LSB) | CPU (min) |
 |---|---|---|---|---|
-| tt | 19.84 | 19.87 | -0.10 | 64 |
-| ss_cold | 20.49 | 20.49 | -0.11 | 58 |
+| tt | 20.08 | 20.16 | -0.13 | 63 |
+| ss_cold | 20.51 | 20.46 | 0.00 | 60 |
 
 Neither corner slipped. The run lies outside CI because it simulates 4 us of
 the whole channel.
