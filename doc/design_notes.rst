@@ -524,6 +524,55 @@ The extracted line picks code 7 because it cannot reach the span target
 (section 5.7), so its d7 runs long and the late side fails at three points.
 The divider and retime flop are schematic in both runs.
 
+5.9 Stage sizes for the span of the extracted line
+--------------------------------------------------
+
+The span of the extracted line fits span = a + b/I, with I the DAC current in
+units of its mid-range value. At 1.1 um vbn units a is 232 ps at tt and
+351 ps at ss_cold while b is 461 and 458 ps, so the whole spread of the need
+between corners lies in the current-independent part a. It follows the switch
+pair's gate drive, not the temperature or the resistor corner (85 ps at
+ff_cold_hv, 360 ps at ss_hot_lv), and most of it is in the rise (45 ps of
+fixed rise against 36 ps of fixed fall per stage at tt, 61 against 42 ps at
+ss_cold). Table 5.4 gives the sizing trials, each drawn and extracted with its
+schematic changed to match, and the DAC's input current scaled in the deck by
+the factor given (decks of ``sim/span_need.tcl`` and ``sim/line_char.tcl``,
+extracted line and DAC, reference schematic). The ratio is the largest need
+over the smallest of tt, ss_cold and ff_cold_hv, and codes 1 to 6 cover 1.67.
+
+.. table:: Table 5.4 Stage trials on the extracted line
+
+   =========================  =====  ============  ============  =====  ===============================
+   Stage                      Scale  a tt/ss (ps)  b tt/ss (ps)  Ratio  Result
+   =========================  =====  ============  ============  =====  ===============================
+   as drawn                   1.0    232 / 351     461 / 458     1.83   every point at code 7
+   as drawn                   1.7    224 / 364     444 / 423     1.88   ss_cold at code 7
+   sw_n 1.0 um                1.0    208 / 339     544 / 519     1.73   codes 0.8 to 6.0 at scale 1.9
+   sw_n 1.2 um                2.0    198 / 333     564 / 537     1.68   step spread 46 ps at ss_cold
+   sw_n 1.4 um, sw_p 3.6 um   2.0    203 / 326     881 / 837     1.59   twice the line current
+   sw_p 2.7 um                1.0    204 / 354     651 / 594     -      no edge at code 0
+   header 18, footer 7.2 um   1.0    232 / 358     234 / 234     1.66   b halved, a unchanged
+   tap gate pfet 0.42 um      1.0    265 / 422     446 / 435     2.66   worse
+   sw_n 1.2, header 16 um     1.9    203 / 322     525 / 523     1.67   codes 1 to 6 at every point
+   =========================  =====  ============  ============  =====  ===============================
+
+The last set puts every span-need point in codes 1 to 6 with edges at every
+code, but tt picks code 2 and ff_cold_hv code 1, the DAC scale must lie
+between about 1.86 and 1.95 (10/1.9 input units, which no whole number of
+the present units gives), the steps at ss_cold spread 28.8 ps (67 to 96 ps)
+against 7.9 ps for the present line, and the schematic then picks code 0 at
+tt and ff_hot. A wider switch pfet adds load on the previous tap as fast as
+it removes resistance, and header and footer sizes move only b. In DC runs
+of the extracted DAC from tt to ss_cold the header current rises 3% and the
+footer current 22% at code 0, so the rise, which holds most of a, gets the
+least help from the reference's tracking. The stage sizes were therefore not
+changed. Typical at code 3 or 4 needs a ss_cold to tt need ratio near 1.3
+against 1.52 for the best set: a bias whose header current rises about 1.5
+times from tt to ss_cold, more switch overdrive (a switch pfet with its well
+tied to its source) or a wider trim range. The trial sizes are kept on the
+branch line-fixed-delay.
+
+
 6. Benches and CI cost
 ======================
 

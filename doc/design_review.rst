@@ -299,7 +299,11 @@ table gives each finding and its present state. Open findings are listed in
        sections 4.14 and 5.3). The compact line extracts 35 to
        39% slower than the schematic, so with the present base units the
        extracted line picks code 7 at tt (span-need table of the extracted
-       line) and the base units must be re-centred for it.
+       line) and the base units must be re-centred for it. Nine stage
+       sizings were drawn and extracted (design failure log, section 5.9):
+       the best puts every span-need point in codes 1 to 6 with 1.9 times
+       the DAC input current, but typical at code 2, so the bias of the
+       headers must track the corners more closely first.
      - span-need table of the extracted line, phase rows
    * - C4
      - The output filter's small series resistance may make the if-pin law
