@@ -135,6 +135,41 @@ ss_cold). The gain cost at the peak of the sine law is negligible, but the
 pulse centre moves about 23 ps early (0.3 LSB) for the two full-scale null
 weights. The model must take this offset from block runs.
 
+3.6 IIP3 stretch at ss_cold
+---------------------------
+
+The IIP3 of 11.6 dBm at ss_cold is set by the switches' gate drive. One
+80 um switch reads 14.6, 19.4 and 32.8 ohm with its source at 0.25, 0.40 and
+0.55 V at ss_cold against 13.2, 15.3 and 19.2 ohm at tt, and an ideal LO of
+1.8 V instead of 1.62 V lifts the figure from 11.9 to 18.1 dBm (block decks
+of the combiner or an ideal LO, the quad, the filter and the load, 11.62 dBm
+against the bench's 11.58 dBm). Edge rate, pulse width and the filter's
+nonlinearity each move it by 0.3 dB or less. Table 3.1 gives wider quads with
+the drivers scaled to keep the edges (``signoff sim``, schematic, commit
+acf0817).
+
+.. table:: Table 3.1 Wider switch quads
+
+   =====================================  ================  ===============  =================
+   Quad and drivers                       iip3 ss_cold      power_mw tt      sine_error ss_cold
+   =====================================  ================  ===============  =================
+   80 um, as built                        11.58 dBm         1.735            0.0094 A
+   160 um, last stage x2                  13.66 dBm         2.054            not run
+   200 um, last stage x2.5, second x1.3   14.20 dBm         2.236            0.0086 A
+   240 um, last stage x3, second x1.45    14.59 dBm         2.404            not run
+   =====================================  ================  ===============  =================
+
+The 200 um quad reaches the stretch of 14 dBm by 0.2 dB on the schematic
+(20.2 dBm at tt and 22.4 dBm at ff_hot) for 0.50 mW more at tt, which is over
+the 2.2 mW power target and within the 2.6 mW limit. The quad is not drawn, and its gate wiring would take
+the margin, so the quad stays at 80 um. A body tied to each switch's own if
+terminal gave 15.9 dBm at 80 um in the block deck at no power cost, without
+the junction of the isolated p-well, which needs a deep n-well and a supply
+for it; that is the route for a later stretch. With -16 and -20 dBm tones
+the block deck gives 13.7 and 14.0 dBm, so terms above third order take about
+2 dB from the -10 dBm figure at ss_cold.
+
+
 4. Reference, span DAC and delay line
 =====================================
 

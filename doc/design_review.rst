@@ -60,7 +60,9 @@ The table lists the findings of the first review.
      - A 20 um switch has 35 to 69 ohm at ss_cold, leaving IIP3 near +8 dBm.
      - risks iip3
      - Switches of about 80 um each in fingers; the drive power budget raised
-       to 0.55 mW.
+       to 0.55 mW. A 200 um quad reaches the 14 dBm stretch at ss_cold for
+       0.50 mW more at tt and is not adopted (design failure log, section
+       3.6).
      - iip3 bench at ss_cold, weight bench (power)
    * - 6
      - rst_n released before the bias settles starts the two dividers a clock
