@@ -607,6 +607,18 @@ times from tt to ss_cold, more switch overdrive (a switch pfet with its well
 tied to its source) or a wider trim range. The trial sizes are kept on the
 branch line-fixed-delay.
 
+Two topologies were then drawn on the last set and extracted. Each switch
+pfet in its own n-well tied to its source (2.4 um pitch, 1414 um2 against
+1140) left the ratio at 1.67 (a of 204, 318 and 160 ps at tt, ss_cold and
+ff_cold_hv), because the node between header and switch sags only 0.11 to
+0.17 V below vdd, so the switch carries little body effect. Swapping header
+and switch pfet broke the line: the node between them discharges through the
+header while the output is low, so the next rise waits for the switch to
+recharge it, the stage rose in 426 ps at tt and the pulse died at every
+corner. The fixed parts per stage (stages 2 to 7) are 26 ps of fall and 42 ps
+of rise at tt and 39 and 61 ps at ss_cold, and a ratio of 1.4 needs about
+45 ps less at ss_cold with ff_cold_hv unchanged.
+
 
 6. Benches and CI cost
 ======================

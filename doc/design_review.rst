@@ -302,7 +302,8 @@ table gives each finding and its present state. Open findings are listed in
        39% slower than the schematic, so with the present base units the
        extracted line picks code 7 at tt (span-need table of the extracted
        line) and the base units must be re-centred for it. Nine stage
-       sizings were drawn and extracted (design failure log, section 5.9):
+       sizings and two topologies were drawn and extracted (design failure
+       log, section 5.9):
        the best puts every span-need point in codes 1 to 6 with 1.9 times
        the DAC input current, but typical at code 2, so the bias of the
        headers must track the corners more closely first.
