@@ -383,7 +383,11 @@ held the same widths.
 
 The phase DNL rises by 0.04 LSB at tt and falls by 0.04 LSB at ss_cold and
 0.20 LSB at ff_hot, and the gain law at ff_hot is back under its target of
-0.012 A. The mismatch samples at 1.1 um come from the CI run. The difference
+0.012 A. The CI run of commit cd495f3 gave the same figures at the three
+corners. Its 20 mismatch samples picked codes 1 to 4, one code lower than at
+1.2 um, and the worst sample came to 0.659 LSB (sample 19, code 1; the three
+worst are all at code 1) against 0.614 LSB, within the limit of 0.75 LSB but
+not the target of 0.55 LSB. The difference
 between the held and the running line at ff_hot is not explained by this
 change, which only moves the odd-phase spacing that adds to it.
 

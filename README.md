@@ -32,33 +32,31 @@ measured at corners where the row does not apply.
 | Row | Limit | tt | ss_cold | ff_hot | View | Bench |
 |---|---|---|---|---|---|---|
 | conversion_gain (dB), from the if pins | at least -7, tt | -4.00 | (-4.13) | (-3.91) | schematic | weight |
-| weighting (A), from the source voltage | at most 0.1 | 0.016 | 0.029 | 0.028 | schematic | weight |
-| power (mW) | at most 2.6, tt | 1.74 | (1.34) | (2.38) | schematic | weight |
-| phase_dnl (LSB) | at most 0.5 | 0.136 | 0.322 | 0.378 | schematic | phase |
-| phase_dnl_mismatch (LSB) | at most 0.75, 20 samples | worst 0.614 (sample 10) | | | schematic | phase |
-| phase_dnl_untrimmed (LSB) | reported, trim code 3 | 0.136 | 0.547 | 0.688 | schematic | phase_untrimmed |
-| gain_sine (A), from the source voltage | at most 0.02 | 0.0069 | 0.0089 | 0.0227, unmet | schematic | gain |
-| iip3 (dBm) | at least 8 (stretch 14) | 18.5 | 11.6 | 20.8 | schematic | iip3 |
+| weighting (A), from the source voltage | at most 0.1 | 0.017 | 0.030 | 0.012 | schematic | weight |
+| power (mW) | at most 2.6, tt | 1.73 | (1.34) | (2.38) | schematic | weight |
+| phase_dnl (LSB) | at most 0.5 | 0.174 | 0.281 | 0.177 | schematic | phase |
+| phase_dnl_mismatch (LSB) | at most 0.75, 20 samples | worst 0.659 (sample 19) | | | schematic | phase |
+| phase_dnl_untrimmed (LSB) | reported, trim code 3 | 0.168 | 0.401 | 0.494 | schematic | phase_untrimmed |
+| gain_sine (A), from the source voltage | at most 0.02 | 0.0078 | 0.0094 | 0.0071 | schematic | gain |
+| iip3 (dBm) | at least 8 (stretch 14) | 18.5 | 11.6 | 20.7 | schematic | iip3 |
 | reference_startup (us) | at most 2 | 0 | 0 | 0 | schematic | startup |
 | loop_phase_margin (deg) | at least 45 | 71.6 | 72.5 | 70.2 | schematic | stability |
-| trim code picked | 1 to 6 | 3 | 6 | 4 | schematic | phase |
+| trim code picked | 1 to 6 | 2 | 5 | 4 | schematic | phase |
 | model_nulls, model_agreement, decoder and flow rows | | not built | | | | |
 
-The run is `.ci/run` on a clean clone of commit b7de43d with an empty HOME.
-It ended SIGNOFF FAIL on gain_sine at ff_hot, which was then put in
-`signoff/pending`. The run of commit 32afc3e, which differs from it only in
-documents, the pending list, two sim scripts outside CI and a layout script
-whose GDS is unchanged, gave the same figures, ended SIGNOFF OPEN for both
-configurations and exited 0 (75 minutes on 8 cores, with other runs on the
-machine). After a 1 us loss of supply the reference is back within the ramp
-at every corner (cycle_delay_us 0). The
-20 mismatch samples picked trim codes 2 (four samples), 3 (ten), 4 (four)
-and 5 (two). The if-pin figures printed beside the source-referred ones are
-0.0189, 0.0206 and 0.0203 A for the gain law and 0.021, 0.037 and 0.030 A
-for the weights at tt, ss_cold and ff_hot. The gain law failed at ff_hot
-after the vbn diode units of the span DAC were widened to 1.2 um to balance
-the odd coarse phases (design failure log, section 4.14), which lowered the
-phase DNL at tt from 0.294 to 0.136 LSB.
+The run is `.ci/run` on a clean clone of commit cd495f3 with an empty HOME,
+which ended SIGNOFF OPEN for the channel, with only the model, decoder and
+flow rows open. After a 1 us loss of supply the reference is back within the
+ramp at every corner (cycle_delay_us 0). The 20 mismatch samples picked trim
+codes 1 (four samples), 2 (eight), 3 (six) and 4 (two), and the three worst
+(0.659, 0.655 and 0.614 LSB) are at code 1, so the mismatch row is within its
+limit but not within the design target of 0.55 LSB. The if-pin figures
+printed beside the source-referred ones are 0.0189, 0.0233 and 0.0206 A
+for the gain law at tt, ss_cold and ff_hot, and 0.025, 0.039 and 0.020 A
+for the weights. The vbn diode units of the span DAC are 1.1 um wide, which
+keeps the gain law at ff_hot within its target (design failure log, section
+4.14). The IIP3 stretch of 14 dBm is missed at ss_cold; a wider switch quad
+that reaches it costs 0.50 mW at tt and is not adopted (section 3.6).
 
 ![Gain against width code](doc/gain_law.png)
 ![Phase DNL at width code 20](doc/phase_sweep.png)
@@ -123,18 +121,19 @@ open findings of the design review.
 tools are present, and calls `make check`.
 
 Table 2 gives the simulator CPU time of each bench in the CI run of commit
-b7de43d (the cpu_seconds figure of each run, summed). The run took 71 minutes
-on 8 cores, with 481 CPU-minutes of user time in all.
+cd495f3 (the cpu_seconds figure of each run, summed). The run took 86 minutes
+on 8 cores shared with two other simulation jobs, with 522 CPU-minutes of
+user time in all.
 
 | Bench | Runs | CPU (min) | CPU a run (min) |
 |---|---|---|---|
-| phase | 23 | 321.9 | 14.0 |
-| phase_untrimmed | 3 | 36.6 | 12.2 |
-| gain | 3 | 66.5 | 22.2 |
-| weight | 3 | 26.0 | 8.7 |
-| iip3 | 3 | 28.3 | 9.4 |
+| phase | 23 | 329.9 | 14.3 |
+| phase_untrimmed | 3 | 43.4 | 14.5 |
+| gain | 3 | 80.5 | 26.8 |
+| weight | 3 | 29.8 | 9.9 |
+| iip3 | 3 | 35.7 | 11.9 |
 | startup, stability, planted faults, drawn core (DRC, LVS, rows) | 14 | about 2 | |
-| total, user time of the whole run | 49 | 481 | |
+| total, user time of the whole run | 49 | 522 | |
 
 The total is over the budget of 200 CPU-minutes, and on a machine with 2
 cores the run would take over four hours against CI's limit of 120 minutes.
@@ -152,24 +151,29 @@ corners, with the DAC fed by the reference's output current at that corner.
 A planted fault (`tests/faults/line_contact_missing.patch`, one missing
 contact on a tap wire) must fail LVS. Table 3 gives the rows of the
 extracted blocks from `signoff run signoff/gilt_null_core.toml` in the CI
-run of commit 32afc3e.
+run of commit cd495f3.
 
 | Row | Limit | tt | ss_cold | ff_hot | View |
 |---|---|---|---|---|---|
-| trim_reach_slow: span at trim code 1 (ps) | at least 546.875 | 898.4 | 1027.9 | no figure | extracted |
-| trim_reach_fast: span at trim code 6 (ps) | at most 546.875 | 633.4 | 757.9 | no figure | extracted |
-| dac_dnl: footer-current step error (LSB) | at most 0.5 | 0.028 | 0.042 | 0.016 | extracted |
+| trim_reach_slow: span at trim code 1 (ps) | at least 546.875 | 846.0 | 961.2 | 2262.0 | extracted |
+| trim_reach_fast: span at trim code 6 (ps) | at most 546.875 | 600.2, unmet | 717.2, unmet | 634.9, unmet | extracted |
+| dac_dnl: footer-current step error (LSB) | at most 0.5 | 0.031 | 0.047 | 0.017 | extracted |
 
-The verdict is SIGNOFF OPEN with both line rows in `signoff/pending`. The
-extracted line is 35 to 39% slower than its schematic, so the DAC cannot
-reach the span target with its present base units, and at ff_hot and trim
-codes 0 and 1 the line's pulse dies after stage 5. Its logic wiring adds
-168 ps (tt) and 252 ps (ss_cold) to the tap-0 insertion delay, which closes
-the reset capture window at ss_cold. The channel benches of
-`signoff/gilt_null.toml` therefore still simulate the schematics of both
-cells, until the DAC is re-centred and the release repaired. The figures and
-reasons are in the design failure log, section 5, and the span-need table of
-the extracted line is `doc/span_need.rst`.
+That run ended SIGNOFF FAIL for the core only because trim_reach_slow, met
+at every corner since the vbn units became 1.1 um wide, was still listed in
+`signoff/pending`; the row has left the list, and trim_reach_fast stays in it.
+At ff_hot and code 1 the line's tap 7 comes more than a clock period after
+tap 0, with its pulse close to dying, and the bench reads the span on the
+first clock edge's period, so the 2262 ps may be one period long; the row
+holds either way. The extracted line is 35 to 39% slower than its schematic,
+so the DAC cannot reach the span target with its present base units. Its
+logic wiring adds 168 ps (tt) and 252 ps (ss_cold) to the tap-0 insertion
+delay, which closes the reset capture window at ss_cold. The channel benches
+of `signoff/gilt_null.toml` therefore still simulate the schematics of both
+cells, until the DAC is re-centred and the release repaired. Stage sizings
+and topologies that were drawn for the re-centring are in the design failure
+log, section 5.9, the other figures and reasons in section 5, and the
+span-need table of the extracted line is `doc/span_need.rst`.
 
 ![Delay line](doc/gilt_delay_line.png)
 ![Span DAC](doc/gilt_span_dac.png)
