@@ -623,6 +623,27 @@ corner. The fixed parts per stage (stages 2 to 7) are 26 ps of fall and 42 ps
 of rise at tt and 39 and 61 ps at ss_cold, and a ratio of 1.4 needs about
 45 ps less at ss_cold with ff_cold_hv unchanged.
 
+The reference's output leg was then varied on the last stage set (schematic
+reference, extracted line and DAC, operating-point decks at the eight points
+and span-need decks with the DAC input scaled). Interpolating each point's
+spans gives the current that meets the target there: the line needs 1.62
+times typical's current at ss_cold and 1.64 at ss_cold_rlow, but 0.88 at
+ff_cold_hv, and the resistor corner moves the need by 1% at most, while
+RV moves by 1.14 and 0.85 times between the resistor corners and every V/R
+leg carries that factor. Since ss_cold and ff_hot_rhigh both take the high
+resistor and set the top of the range, typical at code 3 with ss_cold at
+code 6 or below needs ss_cold's ratio of need to current within 1.444 times
+typical's. The present leg gives 1.514. Biasing MA at a tenth of the core
+current (MB 0.42/0.5 um) gives 1.453, the best of 21 legs tried (standard-Vt
+MA, other MA sizes, a share of the core current, a resistor from vdd to the
+loop node), with a loop margin of 79 degrees on one capacitor plate and
+start-up at every corner and crossing. At a DAC scale of 1.85 it puts tt at
+code 3 but ss_cold and ff_hot_rhigh at 7; at 1.95 every point lies in codes 1
+to 6 with tt at 2. The leg is kept on the branch ref-tracking and not adopted.
+Together with about 10 ps less fixed delay at ss_cold in the stage it would
+meet the rule; a fourth trim bit or a leg that does not depend on the
+resistor would meet it outright.
+
 
 6. Benches and CI cost
 ======================
