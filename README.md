@@ -162,10 +162,12 @@ run of commit cd495f3.
 That run ended SIGNOFF FAIL for the core only because trim_reach_slow, met
 at every corner since the vbn units became 1.1 um wide, was still listed in
 `signoff/pending`; the row has left the list, and trim_reach_fast stays in it.
-At ff_hot and code 1 the line's tap 7 comes more than a clock period after
-tap 0, with its pulse close to dying, and the bench reads the span on the
-first clock edge's period, so the 2262 ps may be one period long; the row
-holds either way. The extracted line is 35 to 39% slower than its schematic,
+At ff_hot and code 1 the figure of 2262 ps is one clock period long. The
+line's pulse narrows from 575 ps at tap 0 to 169 ps at tap 7 on the first
+clock (a probe of the tap nodes in a copy of the bench's deck), so the first
+pulse does not reach the output, and the bench, which places each tap in the
+period of its first output edge, counts one period too many. The tap nodes
+give about 1.0 ns, which still meets the row. The extracted line is 35 to 39% slower than its schematic,
 so the DAC cannot reach the span target with its present base units. Its
 logic wiring adds 168 ps (tt) and 252 ps (ss_cold) to the tap-0 insertion
 delay, which closes the reset capture window at ss_cold. The channel benches
