@@ -303,9 +303,8 @@ table gives each finding and its present state. Open findings are listed in
        extracted line picks code 7 at tt (span-need table of the extracted
        line) and the base units must be re-centred for it. Nine stage
        sizings and two topologies were drawn and extracted (design failure
-       log, section 5.9):
-       the best puts every span-need point in codes 1 to 6 with 1.9 times
-       the DAC input current, but typical at code 2. Of 21 output legs of
+       log, section 5.9). The best puts every span-need point in codes 1 to
+       6 with 1.9 times the DAC input current, but typical at code 2. Of 21 output legs of
        the reference, the best brings typical to code 3 only with ss_cold at
        code 7, because every V/R leg carries the resistor corner that the
        need does not have.

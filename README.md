@@ -46,7 +46,8 @@ measured at corners where the row does not apply.
 
 The run is `.ci/run` on a clean clone of commit cd495f3 with an empty HOME,
 which ended SIGNOFF OPEN for the channel, with only the model, decoder and
-flow rows open. After a 1 us loss of supply the reference is back within the
+flow rows open. The run of commit b4154b0, which differs from it only in
+documents and the pending list, gave the same figures and exited 0. After a 1 us loss of supply the reference is back within the
 ramp at every corner (cycle_delay_us 0). The 20 mismatch samples picked trim
 codes 1 (four samples), 2 (eight), 3 (six) and 4 (two), and the three worst
 (0.659, 0.655 and 0.614 LSB) are at code 1, so the mismatch row is within its
@@ -155,7 +156,7 @@ run of commit cd495f3.
 
 | Row | Limit | tt | ss_cold | ff_hot | View |
 |---|---|---|---|---|---|
-| trim_reach_slow: span at trim code 1 (ps) | at least 546.875 | 846.0 | 961.2 | 2262.0 | extracted |
+| trim_reach_slow: span at trim code 1 (ps) | at least 546.875 | 846.0 | 961.2 | 2262.0, one period long | extracted |
 | trim_reach_fast: span at trim code 6 (ps) | at most 546.875 | 600.2, unmet | 717.2, unmet | 634.9, unmet | extracted |
 | dac_dnl: footer-current step error (LSB) | at most 0.5 | 0.031 | 0.047 | 0.017 | extracted |
 
@@ -167,8 +168,9 @@ line's pulse narrows from 575 ps at tap 0 to 169 ps at tap 7 on the first
 clock (a probe of the tap nodes in a copy of the bench's deck), so the first
 pulse does not reach the output, and the bench, which places each tap in the
 period of its first output edge, counts one period too many. The tap nodes
-give about 1.0 ns, which still meets the row. The extracted line is 35 to 39% slower than its schematic,
-so the DAC cannot reach the span target with its present base units. Its
+give about 1.0 ns, which still meets the row. The extracted line is 35 to
+39% slower than its schematic, so the DAC cannot reach the span target with
+its present base units. Its
 logic wiring adds 168 ps (tt) and 252 ps (ss_cold) to the tap-0 insertion
 delay, which closes the reset capture window at ss_cold. The channel benches
 of `signoff/gilt_null.toml` therefore still simulate the schematics of both
