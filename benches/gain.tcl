@@ -2,7 +2,9 @@
 # gain.tcl -- gain against width code, rising edge on tap 7
 # =============================================================================
 
-source [file join [file dirname [file normalize [info script]]] lib channel.tcl]
+set here [file dirname [file normalize [info script]]]
+source [file join $here lib blocks.tcl]
+source [file join $here lib model.tcl]
 
 bench::accuracy_only $argv
 set context [bench::context]
@@ -69,6 +71,28 @@ foreach run $runs {
 set seconds [bench::close_session session]
 
 # -----------------------------------------------------------------------------
+# Model
+# -----------------------------------------------------------------------------
+# The model's parameters come from block runs at the channel's trim code,
+# never from the sweep above, and its gain is read at the same codes.
+
+set blocks [blocks::parameters $context $trim]
+set parameters [file join [dict get $context dir] channel.par]
+model::write_parameters $parameters [dict get $blocks parameters]
+set cases {}
+foreach width $widths {
+    set edges [gilt::edge_codes [expr {(7 + $width / 2) % 64}] $width]
+    lappend cases [list [dict get $edges rise_coarse] [dict get $edges rise_tap] \
+                       [dict get $edges fall_coarse] [dict get $edges fall_tap]]
+}
+set model_magnitudes {}
+foreach result [model::gain_sweep [dict get $context root] $parameters [dict get $context dir] $cases $output] {
+    lassign $result width_ps centre_ps re im
+    lappend model_magnitudes [expr {hypot($re, $im)}]
+}
+set model_error [gilt::worst_db $magnitudes $model_magnitudes]
+
+# -----------------------------------------------------------------------------
 # Figures
 # -----------------------------------------------------------------------------
 
@@ -78,18 +102,21 @@ set seconds [bench::close_session session]
 lassign [gilt::sine_fit $widths $magnitudes] amplitude error
 lassign [gilt::sine_fit $widths $pin_magnitudes] pin_amplitude pin_error
 set f [open [file join [dict get $context dir] gain.txt] w]
-puts $f "# w |G| law |G_pins|; gain from the source voltage; trim $trim; fitted A $amplitude"
-set rows [lsort -integer -index 0 [lmap w $widths m $magnitudes q $pin_magnitudes {list $w $m $q}]]
+puts $f "# w |G| law |G_pins| |G_model|; gain from the source voltage; trim $trim; fitted A $amplitude"
+set rows [lsort -integer -index 0 [lmap w $widths m $magnitudes q $pin_magnitudes g $model_magnitudes {list $w $m $q $g}]]
 foreach row $rows {
-    lassign $row width magnitude pin_magnitude
-    puts $f [format "%2d %.5f %.5f %.5f" $width $magnitude [expr {$amplitude * sin(acos(-1) * $width / 64.0)}] $pin_magnitude]
+    lassign $row width magnitude pin_magnitude model
+    puts $f [format "%2d %.5f %.5f %.5f %.5f" $width $magnitude [expr {$amplitude * sin(acos(-1) * $width / 64.0)}] \
+                 $pin_magnitude $model]
 }
 close $f
 
 bench::figure sine_error $error
 bench::figure sine_error_pins $pin_error
+bench::figure model_error_db $model_error
 bench::figure amplitude $amplitude
 bench::figure amplitude_pins $pin_amplitude
 bench::figure trim_code $trim
 bench::figure run_seconds $seconds
-bench::figure cpu_seconds [dict get $session cpu]
+bench::figure cpu_seconds [expr {[dict get $session cpu] + [dict get $blocks cpu_seconds]}]
+bench::figure model_cpu_seconds [dict get $blocks cpu_seconds]

@@ -190,6 +190,23 @@ test sine-fit-empty {one point cannot be fitted} -body {
     gilt::sine_fit {8} {0.1}
 } -returnCodes error -match glob -result {*at least two*}
 
+test worst-db-known {a model twice the reference is 6.02 dB off} -body {
+    format %.2f [gilt::worst_db {0.2 0.4} {0.2 0.8}]
+} -result 6.02
+
+test worst-db-both-orders {a miss in either list position and either sign is found} -body {
+    format "%.3f %.3f %.3f" [gilt::worst_db {1.0 1.0 1.0} {1.1 1.0 1.01}] \
+        [gilt::worst_db {1.0 1.0 1.0} {1.01 1.0 0.9}] [gilt::worst_db {0.5 0.5} {0.25 0.5}]
+} -result {0.828 0.915 6.021}
+
+test worst-db-garbled {a magnitude that is not a number fails} -body {
+    gilt::worst_db {1.0 1.0} {1.0 nan}
+} -returnCodes error -match glob -result {*positive magnitudes*}
+
+test worst-db-short {lists of unequal length fail} -body {
+    gilt::worst_db {1.0 1.0} {1.0}
+} -returnCodes error -match glob -result {*1 values against 2*}
+
 # -----------------------------------------------------------------------------
 # Weights
 # -----------------------------------------------------------------------------
@@ -255,6 +272,31 @@ test iip3-garbled {a garbled amplitude fails} -body {
 # -----------------------------------------------------------------------------
 # Supply and edges
 # -----------------------------------------------------------------------------
+
+test drive-energy-known {1 mA into the input for 5 ns at 1 V is 1.25 pJ a 1.25 ns period} -body {
+    format %.4f [expr {1e12 * [gilt::drive_energy {0 1e-9 5e-9} {-1e-3 -1e-3 -1e-3} 1.0 0 5e-9 1.25e-9]}]
+} -result 1.2500
+
+test drive-energy-returned {charge that flows back out of the input is not counted} -body {
+    set times {}
+    set current {}
+    for {set k 0} {$k <= 16} {incr k} {
+        lappend times [expr {$k * 0.3125e-9}]
+        lappend current [lindex {0 -1e-3 0 1e-3} [expr {$k % 4}]]
+    }
+    # one triangle of 1 mA and 0.625 ns into the input each 1.25 ns
+    format %.4f [expr {1e15 * [gilt::drive_energy $times $current 1.8 0 5e-9 1.25e-9]}]
+} -result 562.5000
+
+test drive-energy-scale {the energy scales with the supply, not its square} -body {
+    set one [gilt::drive_energy {0 1e-9} {-1e-3 -1e-3} 1.0 0 1e-9 1e-9]
+    set two [gilt::drive_energy {0 1e-9} {-1e-3 -1e-3} 2.0 0 1e-9 1e-9]
+    format %.2f [expr {$two / $one}]
+} -result 2.00
+
+test drive-energy-garbled {a current that is not a number fails} -body {
+    gilt::drive_energy {0 1e-9} {-1e-3 x} 1.0 0 1e-9 1e-9
+} -returnCodes error -match glob -result {*non-numeric*}
 
 test power-sign {1 mA drawn from 1.8 V is 1.8 mW} -body {
     format %.4f [gilt::power_mw {0 1e-9 2e-9} {-1e-3 -1e-3 -1e-3} 1.8 0 2e-9]

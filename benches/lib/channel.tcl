@@ -134,6 +134,40 @@ proc bench::source_nodes {options} {
 # -----------------------------------------------------------------------------
 # Deck
 # -----------------------------------------------------------------------------
+
+# Title, cells and options shared by every deck; includes are the SPICE
+# levels above the leaves.
+proc bench::head {context title includes} {
+    set lines [list "* $title" ".include [dict get $context header]" ".include [dict get $context netlist]"]
+    foreach path $includes { lappend lines ".include $path" }
+    lappend lines ""
+    lappend lines "* KLU ran the channel 1.5 times faster than the default solver"
+    lappend lines ".options klu"
+    lappend lines "* 10 Gohm from every node lets the operating point converge at ff_hot"
+    lappend lines "* without a transient start; all of them together leak under 0.2 uA"
+    lappend lines ".options rshunt=1e10"
+    if {$bench::reltol ne ""} { lappend lines ".options reltol=$bench::reltol" }
+    lappend lines ""
+    return $lines
+}
+
+# Tones {freq diff_peak ...} stacked on vcm per side, then 50 ohm to the if
+# pins; returns the lines and the two source nodes behind the resistors.
+proc bench::if_source {tones} {
+    set lines {}
+    set np vcm
+    set nn vcm
+    set index 0
+    foreach {freq peak} $tones {
+        incr index
+        lappend lines "vifp$index ifp$index $np sin(0 [expr {$peak / 2.0}] $freq)"
+        lappend lines "vifn$index ifn$index $nn sin(0 [expr {-$peak / 2.0}] $freq)"
+        set np ifp$index
+        set nn ifn$index
+    }
+    lappend lines "rifp $np if_p 50" "rifn $nn if_n 50"
+    return [list $lines $np $nn]
+}
 # options: title, runs, nsteps, first, step, stop, tones ({freq diff_peak}
 # pairs), saves, tmax, extra (lines before the end).
 
@@ -145,19 +179,8 @@ proc bench::deck {context options} {
     set step  [dict get $options step]
     set lines {}
 
-    lappend lines "* [dict get $options title]"
-    lappend lines ".include [dict get $context header]"
-    lappend lines ".include [dict get $context netlist]"
-    lappend lines ".include $root/spice/gilt_edge_path.spice"
-    lappend lines ".include $root/spice/gilt_channel.spice"
-    lappend lines ""
-    lappend lines "* KLU ran the channel 1.5 times faster than the default solver"
-    lappend lines ".options klu"
-    lappend lines "* 10 Gohm from every node lets the operating point converge at ff_hot"
-    lappend lines "* without a transient start; all of them together leak under 0.2 uA"
-    lappend lines ".options rshunt=1e10"
-    if {$bench::reltol ne ""} { lappend lines ".options reltol=$bench::reltol" }
-    lappend lines ""
+    lappend lines {*}[head $context [dict get $options title] \
+                          [list $root/spice/gilt_edge_path.spice $root/spice/gilt_channel.spice]]
 
     # first run's values; later runs change them by alterparam
     set params [run_params [lindex $runs 0] $nsteps]
@@ -194,19 +217,9 @@ proc bench::deck {context options} {
 
     lappend lines "* IF from 50 ohm per side at vcm"
     set tones [expr {[dict exists $options tones] ? [dict get $options tones] : {}}]
-    set np vcm
-    set nn vcm
-    set index 0
-    foreach {freq peak} $tones {
-        incr index
-        lappend lines "vifp$index ifp$index $np sin(0 [expr {$peak / 2.0}] $freq)"
-        lappend lines "vifn$index ifn$index $nn sin(0 [expr {-$peak / 2.0}] $freq)"
-        set np ifp$index
-        set nn ifn$index
-    }
+    lassign [if_source $tones] source np nn
     if {[list $np $nn] ne [source_nodes $options]} { error "deck: source nodes $np $nn do not follow the tones" }
-    lappend lines "rifp $np if_p 50"
-    lappend lines "rifn $nn if_n 50"
+    lappend lines {*}$source
     lappend lines ""
 
     lappend lines "* channel"

@@ -164,6 +164,22 @@ proc gilt::worst_abs {values} {
 # Gain law and weights
 # -----------------------------------------------------------------------------
 
+# Largest difference in dB of values from reference, both lists of positive
+# magnitudes in the same order.
+proc gilt::worst_db {reference values} {
+    if {[llength $reference] != [llength $values] || [llength $values] == 0} {
+        error "worst_db: [llength $values] values against [llength $reference] references"
+    }
+    set worst 0.0
+    foreach r $reference v $values {
+        if {[catch {expr {$r > 0 && $v > 0}} positive] || !$positive} {
+            error "worst_db: '$v' against '$r' is not a pair of positive magnitudes"
+        }
+        set worst [expr {max($worst, abs(20.0 * log10($v / $r)))}]
+    }
+    return $worst
+}
+
 # Fits A in |G(w)| = A sin(pi w/64) by least squares; returns {A error}, the
 # error being the largest distance from the law in units of A.
 proc gilt::sine_fit {widths magnitudes} {
@@ -247,6 +263,18 @@ proc gilt::power_mw {times current vdd t0 t1} {
     set z [dft $times $current 0.0 $t0 $t1]
     # at f = 0 the scale gives twice the mean
     return [expr {-[lindex $z 0] / 2.0 * $vdd * 1e3}]
+}
+
+# Energy per period that a CMOS driver spends on an input: vdd times the
+# charge that flows into the input over [t0, t1], divided into periods. The
+# current is ngspice's through the driving source (negative while it drives
+# charge into the input); charge that flows back is returned to ground by a
+# real driver and is not counted.
+proc gilt::drive_energy {times current vdd t0 t1 period} {
+    set inflow [lmap i $current { expr {max(-$i, 0.0)} }]
+    set z [dft $times $inflow 0.0 $t0 $t1]
+    # at f = 0 the scale gives twice the mean
+    return [expr {[lindex $z 0] / 2.0 * $period * $vdd}]
 }
 
 # -----------------------------------------------------------------------------
