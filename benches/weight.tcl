@@ -26,7 +26,7 @@ set options [dict create title "gilt-null weights" runs $runs nsteps 1 first $fi
                  stop [expr {$first + $window}] vdd $vdd tones [list $tone $peak]]
 lassign [bench::source_nodes $options] source_p source_n
 dict set options saves [list v(out_p) v(out_n) v(if_p) v(if_n) v($source_p) v($source_n) i(vvdd) \
-                            v(xdut.xrise.dclk_p) v(xdut.xfall.dclk_p)]
+                            i(vclk) v(xdut.xrise.dclk_p) v(xdut.xfall.dclk_p)]
 set session [bench::open_session $context weight [bench::deck $context $options]]
 
 lassign [bench::trim_search session $options] trim spans
@@ -34,6 +34,7 @@ lassign [bench::trim_search session $options] trim spans
 set gains {}
 set pin_gains {}
 set power 0.0
+set clock_energy 0.0
 foreach run $runs setting $settings {
     dict set run trim $trim
     set record [bench::run_case session $run $options]
@@ -46,6 +47,14 @@ foreach run $runs setting $settings {
     lappend gains $from_source
     lappend pin_gains $from_pins
     set power [expr {$power + [gilt::power_mw $times [gilt::column $record i(vvdd)] $vdd $first $t1] / [llength $settings]}]
+    set clock_energy [expr {$clock_energy + [gilt::drive_energy $times [gilt::column $record i(vclk)] $vdd \
+                                                 $first $t1 $bench::clk_period] / [llength $settings]}]
+
+    # IF straight through the quad at w = 8, where the LO's mean is largest
+    if {[lindex $setting 1] == 8} {
+        lassign [gilt::transfers $times $out $tone $tone $first $t1 [gilt::difference $record v($source_p) v($source_n)]] through
+        set feedthrough [expr {20 * log10([gilt::cabs $through])}]
+    }
 }
 set seconds [bench::close_session session]
 
@@ -72,6 +81,8 @@ bench::figure gain_db [expr {20 * log10([tcl::mathfunc::min {*}$full])}]
 bench::figure weight_error $error
 bench::figure weight_error_pins $pin_error
 bench::figure power_mw $power
+bench::figure feedthrough_db $feedthrough
+bench::figure clock_energy_pj [expr {$clock_energy * 1e12}]
 bench::figure trim_code $trim
 bench::figure run_seconds $seconds
 bench::figure cpu_seconds [dict get $session cpu]
