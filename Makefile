@@ -14,7 +14,7 @@ CONFIGS    := $(wildcard signoff/*.toml)
 
 export PDK_ROOT PDK
 
-.PHONY: all netlist layout layout-png test check sim tools powerup span clean
+.PHONY: all netlist layout layout-png test check sim tools powerup span flow clean
 
 all: netlist
 
@@ -76,18 +76,32 @@ check: netlist layout test
 # -----------------------------------------------------------------------------
 # Typical runs and plots
 # -----------------------------------------------------------------------------
-# The three typical runs go side by side, each with its own output folder.
+# The four typical runs go side by side, each with its own output folder and
+# log. The plots are drawn from whatever runs finished; a run that missed a
+# row or did not finish is named at the end, and then the target fails.
 
 SIMDIR  := $(BUILD)/signoff
-SIMRUNS := weight gain phase
+SIMRUNS := weight gain phase model
+SIMSPEC  = $(SIMDIR)/gilt_null.sim.$(1)/spec/$(1)/tt
 
 sim: netlist tools
-	$(MAKE) --no-print-directory -j3 $(addprefix sim-,$(SIMRUNS))
-	tclsh sim/plots.tcl $(SIMDIR)/gilt_null.sim.gain/spec/gain/tt/gain.txt \
-	    $(SIMDIR)/gilt_null.sim.phase/spec/phase/tt/phases.txt doc
+	-@$(MAKE) --no-print-directory -k -j4 $(addprefix sim-,$(SIMRUNS))
+	@status=0; \
+	tclsh sim/plots.tcl $(call SIMSPEC,gain)/gain.txt $(call SIMSPEC,phase)/phases.txt doc \
+	    $(call SIMSPEC,model)/pattern.txt || status=1; \
+	for run in $(SIMRUNS); do \
+	    if [ "$$(cat $(SIMDIR)/sim.$$run.status 2>/dev/null)" != 0 ]; then \
+	        echo "make sim: the $$run run at tt missed a row or did not finish (log $(SIMDIR)/sim.$$run.log)"; \
+	        status=1; \
+	    fi; \
+	done; \
+	exit $$status
 
 sim-%:
-	signoff sim signoff/gilt_null.toml $* --corner tt --samples 0
+	@mkdir -p $(SIMDIR)
+	@rm -f $(SIMDIR)/sim.$*.status
+	@signoff sim signoff/gilt_null.toml $* --corner tt --samples 0 > $(SIMDIR)/sim.$*.log 2>&1; \
+	echo $$? > $(SIMDIR)/sim.$*.status; cat $(SIMDIR)/sim.$*.log
 
 # gnuplot draws the plots; a machine without it gets the Debian package
 tools:
@@ -105,6 +119,10 @@ powerup-%:
 span: netlist layout
 	signoff extract signoff/gilt_null_core.toml gilt_delay_line gilt_span_dac --to $(BUILD)/extracted
 	GILT_EXTRACTED=$(BUILD)/extracted tclsh sim/span_need.tcl
+
+# decoder through the stock flow, as its sign-off bench runs it
+flow:
+	SIGNOFF_DIR=$(abspath $(BUILD))/flow tclsh flow/gilt_decoder.tcl
 
 clean:
 	rm -rf $(BUILD)
