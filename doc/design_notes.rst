@@ -708,3 +708,38 @@ Every channel bench prints cpu_seconds, the simulator's own CPU time from the
 kernel, beside run_seconds, because the wall time depends on what else the
 machine runs. The session log records the wall time of every ngspice command
 and, after each transient, ngspice's count of time points and iterations.
+
+7. Model and its block runs
+===========================
+
+7.1 Divider read during its start-up
+------------------------------------
+
+The first cut of the timing-path run stepped the coarse codes from 2.5 ns,
+one clock after the divider's release. Code 0 gave a rising edge and no
+falling edge in its window, because the divider's first output edge came
+4.3 ns after the release. The lead-in is now 7.5 ns, and every code then
+shows both edges (model bench at tt, schematic).
+
+7.2 Tap changes slip the divider
+--------------------------------
+
+Tap and coarse codes were first stepped together in one run. Each tap change
+leaves a runt on dclk_p that can advance the divider by two clock edges, so
+a code could not be referred to the edges that launched code 0. The tap
+delays and the divider delays now come from two runs: taps step every 2.5 ns
+with coarse code 0, and coarse codes step every 6.25 ns with tap 0, where
+the divider never slips. Every coarse code is then read against the launch
+edges of codes 0 and 1 modulo the LO period, so a code that follows the
+wrong phase shows as an edge early or late (the planted phase swap reads
++625 and -625 ps at codes 3 and 4).
+
+7.3 Clock-input energy from a ramp source
+-----------------------------------------
+
+The energy that the clk source delivers per clock came to 7 fJ at tt,
+because a 40 ps ramp through 50 ohm charges the clock load nearly without
+loss and takes the energy back on the falling ramp. A CMOS driver draws the
+charge from its supply and returns it to ground, so the figure is now vdd
+times the charge that flows into the clk pin: 72.8 fJ a clock at tt (weight
+bench records, schematic).

@@ -54,8 +54,8 @@ The table lists the findings of the first review.
      - blocks gain_sine as first written
      - The gain row judges abs(G). The decoder and the model quantize odd
        widths on the half-code grid.
-     - gain bench, tests sine-fit-* and weight-odd-width; decoder and model
-       tests when they are built
+     - gain bench, tests sine-fit-* and weight-odd-width; decoder bench
+       (width and centre of every (p, w) pair through the model), model tests
    * - 5
      - A 20 um switch has 35 to 69 ohm at ss_cold, leaving IIP3 near +8 dBm.
      - risks iip3
@@ -92,13 +92,14 @@ The table lists the findings of the first review.
        which use phases 3 and 6.
      - risks the faults check
      - The planted fault swaps phase wires 3 and 4 (nets ph3 and ph4).
-     - model_nulls fault, with the model (not built yet)
+     - planted fault divider_phase_swap, which must fail model_nulls
    * - 10
      - The DFT phase of lo_p - lo_n has the opposite sign of the mixer's
        output phase, which would conjugate the weights.
      - risks model_nulls
      - Phase is minus the DFT phase.
-     - tests lo-phase-sign and weight-fit-conjugate; model_nulls later
+     - tests lo-phase-sign and weight-fit-conjugate, the model test of the
+       weight's sign, model_nulls
    * - 11
      - The load and the gain reference were open, so conversion_gain could
        pass or fail on a choice.
@@ -110,12 +111,12 @@ The table lists the findings of the first review.
      - At w = 8 the quad passes 0.75 of the IF straight through.
      - cosmetic
      - The datasheet gives the feedthrough level.
-     - datasheet
+     - weight bench (feedthrough_db), datasheet section 6
    * - 13
      - The array pattern peaks near -18 degrees, not at 50 degrees.
      - cosmetic
      - The datasheet calls 50 degrees the steered direction.
-     - datasheet
+     - model bench (pattern), datasheet section 9
 
 3. Review of the revised plan
 =============================
@@ -178,7 +179,8 @@ The table lists the cases found by a second reading. Each held for the plan.
      - The decoder gets its own reset and loads tap codes only while rst_n is
        low, stable before release. The model fails on a tap change while
        rst_n is high.
-     - decoder bench and model (not built yet, listed in signoff/pending)
+     - decoder bench (decoder_bench) and the model's refusal of a tap or
+       trim change while rst_n is high (model tests)
    * - S2
      - A reference that never starts holds 95% of its own final value at
        once, so the start-up row passes with no bias.
@@ -236,7 +238,8 @@ showed. Figures are schematic, from the block characterisation scripts.
      - risks model_nulls
      - None in the circuit. The model takes the w = 32 offset from block
        runs.
-     - model bench (not built yet)
+     - model bench: its combiner run gives the w = 32 offsets (55.6 ps
+       short at tt on the schematic, model bench run at tt)
    * - D4
      - The divider's fall-to-rise mismatch adds to the pulse width and has no
        budget line (+22.7 ps at ss_cold in the first cut).
