@@ -228,9 +228,9 @@ showed. Figures are schematic, from the block characterisation scripts.
        quad's input impedance depends on the LO duty. Referred to the if
        pins, the gain departs from the sine law by 0.013 A with ideal edges.
      - risks gain_sine
-     - None yet. The gain and weight benches refer to the if pins, as the
-       conversion gain does, and the gain bench also prints the error
-       referred to the source.
+     - The gain law and the weights are read against the source voltage
+       (C5), where this loading is part of each weight; the if-pin figures
+       are printed beside them.
      - gain bench
    * - D3
      - At w = 32 both NAND inputs switch together, so the pulse is 52 ps

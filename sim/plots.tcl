@@ -24,7 +24,7 @@ set grid
 plot "$gain_file" using 1:2 with points pt 7 title "from the source voltage", \\
      "$gain_file" using 1:3 smooth unique with lines title "A sin(pi w/64), A fitted", \\
      "$gain_file" using 1:4 with points pt 6 title "from the if pins", \\
-     "$gain_file" using 1:5 with lines dt 3 title "model, from block runs"
+     "$gain_file" using 1:5 with lines lw 1.5 dt 2 lc rgb "black" title "model, from block runs"
 }]
 }
 

@@ -8,7 +8,10 @@ position p sets the phase in 64 steps of 5.625 degrees, so timing alone
 weights each antenna. The LO is made from an 800 MHz clock by two
 current-starved delay lines (one per pulse edge), divide-by-four phase
 generators on both clock edges, a NAND combiner and tapered drivers. A
-constant-gm reference and a 3-bit span DAC bias the lines.
+constant-gm reference and a 3-bit span DAC bias the lines. A synthesisable
+decoder turns (p, w) into the edge codes, and a real-number model of the
+channel, whose parameters come from block runs at each corner, places the
+nulls of a three-element array.
 
 ```
  clk 800 MHz --+---------------> reset_retime <-- rst_n (synchronous, one net for the array)
@@ -22,12 +25,17 @@ constant-gm reference and a 3-bit span DAC bias the lines.
 
 ## 1 Results
 
-Table 1 gives the figures of the specification's rows. Every figure is from
-the schematic netlists, because the drawn delay line and span DAC are signed
-off on their own but not yet given to the channel's configuration (section
-5), and comes from the CI run of `signoff run signoff/gilt_null.toml` named
-under the table, by the bench in the last column. Figures in parentheses are
-measured at corners where the row does not apply.
+Table 1 gives the figures of the specification's rows at the three corners,
+from the CI run of commit ecaaed9 (`.ci/run` on a clean clone with an empty
+HOME), which ended SIGNOFF PASS for the channel (`signoff run
+signoff/gilt_null.toml`), by the bench in the last column. The transistor
+figures are from the schematic netlists. The specification judges the two
+phase rows on the extracted core, but the drawn delay line and span DAC are
+signed off on their own and not yet given to the channel's configuration
+(section 5 and the layout row of `signoff/pending`), so these two rows are
+met on the schematic only. The model rows use the model's parameters from
+block runs on the same schematics. Figures in parentheses are measured at
+corners where the row does not apply.
 
 | Row | Limit | tt | ss_cold | ff_hot | View | Bench |
 |---|---|---|---|---|---|---|
@@ -41,30 +49,42 @@ measured at corners where the row does not apply.
 | iip3 (dBm) | at least 8 (stretch 14) | 18.5 | 11.6 | 20.7 | schematic | iip3 |
 | reference_startup (us) | at most 2 | 0 | 0 | 0 | schematic | startup |
 | loop_phase_margin (deg) | at least 45 | 71.6 | 72.5 | 70.2 | schematic | stability |
+| model_nulls (dB) | at least 20 (stretch 26) | 28.7 | 30.7 | 28.2 | model | model |
+| model_agreement (dB) | at most 0.2 | 0.055 | 0.187 | 0.105 | model against schematic | gain |
+| decoder_bench (failed checks) | 0 | 0 | | | RTL with the model | decoder |
+| decoder_reset (unknown output bits) | 0 | 0 | | | RTL | decoder |
+| flow_violations | 0 | 0 | | | routed decoder | flow |
+| setup_slack (ns), slow corner, 5% derate | at least 0 | 0.99 | | | routed decoder | flow |
+| hold_slack (ns), fast corner, 5% derate | at least 0 | 0.11 | | | routed decoder | flow |
 | trim code picked | 1 to 6 | 2 | 5 | 4 | schematic | phase |
-| model_nulls, model_agreement, decoder and flow rows | | not built | | | | |
+| IF feedthrough at w = 8 (dB), from the source voltage | reported | -11.2 | -12.8 | -9.8 | schematic | weight |
+| clock-input energy (pJ a clock) | reported | 0.073 | 0.058 | 0.090 | schematic | weight |
 
-The run is `.ci/run` on a clean clone of commit cd495f3 with an empty HOME,
-which ended SIGNOFF OPEN for the channel, with only the model, decoder and
-flow rows open. The run of commit b4154b0, which differs from it only in
-documents and the pending list, gave the same figures and exited 0. After a 1 us loss of supply the reference is back within the
-ramp at every corner (cycle_delay_us 0). The 20 mismatch samples picked trim
-codes 1 (four samples), 2 (eight), 3 (six) and 4 (two), and the three worst
-(0.659, 0.655 and 0.614 LSB) are at code 1, so the mismatch row is within its
-limit but not within the design target of 0.55 LSB. The if-pin figures
-printed beside the source-referred ones are 0.0189, 0.0233 and 0.0206 A
-for the gain law at tt, ss_cold and ff_hot, and 0.025, 0.039 and 0.020 A
-for the weights. The vbn diode units of the span DAC are 1.1 um wide, which
-keeps the gain law at ff_hot within its target (design failure log, section
-4.14). The IIP3 stretch of 14 dBm is missed at ss_cold; a wider switch quad
-that reaches it costs 0.50 mW at tt and is not adopted (section 3.6).
+After a 1 us loss of supply the reference is back within the ramp at every
+corner (cycle_delay_us 0). The 20 mismatch samples picked trim codes 1 (four
+samples), 2 (eight), 3 (six) and 4 (two), and the three worst (0.659, 0.655
+and 0.614 LSB) are at code 1, so the mismatch row is within its limit but not
+within the design target of 0.55 LSB. The if-pin figures printed beside the
+source-referred ones are 0.0189, 0.0233 and 0.0161 A for the gain law at tt,
+ss_cold and ff_hot, and 0.025, 0.039 and 0.020 A for the weights. The vbn
+diode units of the span DAC are 1.1 um wide, which keeps the gain law at
+ff_hot within its target (design failure log, section 4.14). The IIP3 stretch
+of 14 dBm is missed at ss_cold; a wider switch quad that reaches it costs
+0.50 mW at tt and is not adopted (section 3.6). The three planted faults of
+the channel were caught: the open start-up leg failed reference_startup, the
+swapped divider phase wires brought model_nulls to 0.65 to 0.68 dB, and the
+decoder without its complement offset failed 12224 checks. The clock-input
+energy is vdd times the charge that flows into the clk pin in one clock, as
+a CMOS clock driver spends it; it is drawn from the driver, not from vdd,
+so the power row leaves it out.
 
 ![Gain against width code](doc/gain_law.png)
 ![Phase DNL at width code 20](doc/phase_sweep.png)
+![Array pattern](doc/array_pattern.png)
 
-The plots are drawn by `sim/plots.tcl` from the tt runs of the gain and
-phase benches of the final CI run (`make sim` draws them again from its own
-runs).
+The plots are drawn by `sim/plots.tcl` from the tt runs of the gain, phase
+and model benches of the CI run of commit ecaaed9 (`make sim` draws them
+again from its own runs). The datasheet is `doc/datasheet.rst`.
 
 ## 2 Ports and use
 
@@ -89,18 +109,38 @@ after vdd is final, or the two dividers can start a clock apart. Tap codes and
 the trim word may change only while rst_n is low. Coarse codes may change at
 any time and spoil at most one LO period.
 
+The decoder (rtl/gilt_decoder.sv) has the ports below and runs on its own
+clock, at most 100 MHz. Its coarse outputs follow the word on every clock.
+Its tap outputs load only while rst_n, seen through a two-flop synchroniser,
+is low, so the word must be held from a clock before the release of rst_n
+until three clocks after it.
+
+| Port | Dir | Description |
+|---|---|---|
+| clk | in | decoder clock |
+| reset_n | in | the decoder's own reset, asynchronous, active low, never driven by rst_n |
+| channel_rst_n | in | the array's rst_n |
+| phase[5:0], width[5:0] | in | weight word (p, w) |
+| rise_coarse, rise_tap, fall_coarse, fall_tap [2:0] | out | registered edge codes of the channel |
+
 ## 3 Set-up
 
 Two commands do all the work on a machine with the tools of section 4:
 
 | Command | What it does |
 |---|---|
-| `make sim` | the main job: installs gnuplot if it is missing, netlists the schematics, runs the weight, gain and phase benches at typical side by side and draws `doc/gain_law.png` and `doc/phase_sweep.png` |
-| `make check` | the tests: netlists the schematics, builds the layouts, runs the Tcl tests of the measurement code, runs `signoff run` on every configuration in `signoff/` (the channel and the drawn core) and prints `signoff/pending` |
+| `make sim` | the main job: installs gnuplot if it is missing, netlists the schematics, runs the weight, gain, phase and model benches at typical side by side, draws `doc/gain_law.png`, `doc/phase_sweep.png` and `doc/array_pattern.png` from whatever runs finished, and then names any run that missed a row or did not finish, in which case it exits 1 |
+| `make check` | the tests: netlists the schematics, builds the layouts, runs the Tcl tests of the measurement code, the model and the flow readers, runs `signoff run` on every configuration in `signoff/` (the channel with its model, decoder and flow, and the drawn core) and prints `signoff/pending` |
 
-Other targets lie outside CI. `make span` writes the span-need table of the
-extracted line and DAC (`doc/span_need.rst`). `make powerup` ramps the supply with the
-clock running at tt and ss_cold (section 6). `make layout` builds the drawn
+`make sim` on a fresh clone of commit ecaaed9 with an empty HOME exited 0
+after 34 minutes, with every row of its four runs met, 20 CPU-minutes in all
+(it ran at the lowest priority beside the CI run of that commit).
+
+Other targets lie outside CI. `make flow` takes the decoder through the
+stock flow in `build/flow/` as its bench does. `make span` writes the
+span-need table of the extracted line and DAC (`doc/span_need.rst`). `make
+powerup` ramps the supply with the clock running at tt and ss_cold (section
+7). `make layout` builds the drawn
 cells in `build/layout/`, and `make layout-png` draws `doc/gilt_delay_line.png`
 and `doc/gilt_span_dac.png` from them with `layout/plot_layout.py`. `signoff
 sim sim/crossings.toml BENCH --corner POINT` runs a bench at a crossing of the
@@ -110,8 +150,10 @@ specified ranges.
 
 The project needs ngspice (45), xschem and Magic with the sky130A PDK under
 `PDK_ROOT`, KLayout's Python module (`PYTHON_EXE`, for the layout pictures),
-Tcl 8.6 with tcltest, GNU make, patch, gnuplot (Debian package gnuplot-nox,
-for the plots only) and `signoff`, the sign-off tool of this design flow.
+Icarus Verilog 13 (iverilog and vvp), Yosys with read_slang, OpenROAD and the
+OpenROAD flow scripts under `FLOW_HOME`, Tcl 8.6 with tcltest, GNU make,
+patch, gnuplot (Debian package gnuplot-nox, for the plots only) and
+`signoff`, the sign-off tool of this design flow.
 `signoff run` judges every row of the specification at every corner and
 prints a verdict as its last line. Only SIGNOFF PASS is signed off. SIGNOFF
 OPEN means that everything that failed is listed in `signoff/pending`, which
@@ -121,25 +163,37 @@ open findings of the design review.
 `.ci/run` installs the Debian packages it uses, checks that the kit and the
 tools are present, and calls `make check`.
 
-Table 2 gives the simulator CPU time of each bench in the CI run of commit
-cd495f3 (the cpu_seconds figure of each run, summed). The run took 86 minutes
-on 8 cores shared with two other simulation jobs, with 522 CPU-minutes of
-user time in all.
+Table 2 gives the CPU time of each bench in the CI run of commit ecaaed9
+(the cpu_seconds figure of each run, summed: the simulator's own CPU for the
+channel and block runs, Icarus for the decoder, the whole stock flow for the
+flow bench). The run took 31.4 minutes (1883 s) on 8 cores, with 213
+CPU-minutes of user time in all. A `make sim` run at the lowest priority
+shared the machine for its last minutes.
 
 | Bench | Runs | CPU (min) | CPU a run (min) |
 |---|---|---|---|
-| phase | 23 | 329.9 | 14.3 |
-| phase_untrimmed | 3 | 43.4 | 14.5 |
-| gain | 3 | 80.5 | 26.8 |
-| weight | 3 | 29.8 | 9.9 |
-| iip3 | 3 | 35.7 | 11.9 |
-| startup, stability, planted faults, drawn core (DRC, LVS, rows) | 14 | about 2 | |
-| total, user time of the whole run | 49 | 522 | |
+| phase | 23 | 132.5 | 5.76 |
+| phase_untrimmed | 3 | 16.4 | 5.46 |
+| gain, channel sweep and the model's block runs | 3 | 30.9 | 10.3 (0.75 of it block runs) |
+| weight | 3 | 11.3 | 3.76 |
+| iip3 | 3 | 12.0 | 4.00 |
+| model | 3 | 3.8 | 1.27 |
+| flow | 1 | 1.7 | 1.68 |
+| decoder | 1 | 0.01 | 0.01 |
+| planted faults of the channel (model and start-up at three corners, decoder) | 7 | about 3.6 | |
+| startup, stability, drawn core (DRC, LVS, extraction, rows and fault), tests | | about 1 | |
+| total, user time of the whole run | | 213 | |
 
-The total is over the budget of 200 CPU-minutes, and on a machine with 2
-cores the run would take over four hours against CI's limit of 120 minutes.
-It is listed in `signoff/pending` (cpu_budget) with the speed-ups that were
-tried, which the design failure log records in section 6.
+The model, decoder, flow and their faults take 9.0 CPU-minutes together, and
+11.2 with the gain bench's block runs. The
+whole run is within the budget of 400 CPU-minutes, but the same benches took
+14.3 CPU-minutes a phase run and 522 and 563 CPU-minutes in all in the CI
+runs of commits cd495f3 and b4154b0 on the machines of those runs, so the figure
+depends on the machine, and the extracted core is not yet in the channel's
+benches. On a machine with 2 cores this run would take about 110 minutes
+against CI's limit of 120. `signoff/pending` keeps the CPU budget open
+(cpu_budget) until the extracted core is in and the specification's aim of
+30 minutes on 8 cores is reached.
 
 ## 5 Drawn core
 
@@ -152,7 +206,8 @@ corners, with the DAC fed by the reference's output current at that corner.
 A planted fault (`tests/faults/line_contact_missing.patch`, one missing
 contact on a tap wire) must fail LVS. Table 3 gives the rows of the
 extracted blocks from `signoff run signoff/gilt_null_core.toml` in the CI
-run of commit cd495f3.
+run of commit ecaaed9, which gave the same figures as that of commit
+cd495f3.
 
 | Row | Limit | tt | ss_cold | ff_hot | View |
 |---|---|---|---|---|---|
@@ -160,18 +215,16 @@ run of commit cd495f3.
 | trim_reach_fast: span at trim code 6 (ps) | at most 546.875 | 600.2, unmet | 717.2, unmet | 634.9, unmet | extracted |
 | dac_dnl: footer-current step error (LSB) | at most 0.5 | 0.031 | 0.047 | 0.017 | extracted |
 
-That run ended SIGNOFF FAIL for the core only because trim_reach_slow, met
-at every corner since the vbn units became 1.1 um wide, was still listed in
-`signoff/pending`; the row has left the list, and trim_reach_fast stays in it.
-At ff_hot and code 1 the figure of 2262 ps is one clock period long. The
+That run ended SIGNOFF OPEN for the core, with DRC, LVS, extraction and the
+planted fault passed and only trim_reach_fast open, as `signoff/pending`
+lists it. At ff_hot and code 1 the figure of 2262 ps is one clock period long. The
 line's pulse narrows from 575 ps at tap 0 to 169 ps at tap 7 on the first
 clock (a probe of the tap nodes in a copy of the bench's deck), so the first
 pulse does not reach the output, and the bench, which places each tap in the
 period of its first output edge, counts one period too many. The tap nodes
 give about 1.0 ns, which still meets the row. The extracted line is 35 to
 39% slower than its schematic, so the DAC cannot reach the span target with
-its present base units. Its
-logic wiring adds 168 ps (tt) and 252 ps (ss_cold) to the tap-0 insertion
+its present base units. Its logic wiring adds 168 ps (tt) and 252 ps (ss_cold) to the tap-0 insertion
 delay, which closes the reset capture window at ss_cold. The channel benches
 of `signoff/gilt_null.toml` therefore still simulate the schematics of both
 cells, until the DAC is re-centred and the release repaired. Stage sizings
@@ -184,14 +237,78 @@ span-need table of the extracted line is `doc/span_need.rst`.
 
 The pictures are drawn from the built layouts by `make layout-png`.
 
-## 6 Power-up
+## 6 Model, decoder and flow
+
+The channel model (rtl/gilt_channel_model.sv) is real-number SystemVerilog.
+It times each edge path from its coarse code and tap (coarse step, the
+line's tap delay for that clock edge's parity, the divider's delay for that
+code), forms the LO pulse from the rising path's output and the falling
+path's falling edge through the combiner's offsets (with separate offsets at
+w = 32, where both NAND inputs switch together), and gives the weight
+A0 sin(pi W/T) exp(j (2 pi t_c/T + phi0)) through a single filter pole. It
+refuses a tap or trim change while rst_n is high, and a trim word other than
+the one its parameters were measured at. Its parameters come from a file
+that the model bench writes at each corner from block runs
+(benches/lib/blocks.tcl) on the netlists that the channel's configuration
+simulates:
+
+| Run | Circuit | Figures |
+|---|---|---|
+| trim search | reference, span DAC and line driving a running divider and a combiner input, a second line on the same clock and bias; taps stepped every three clocks | span of each measured trim code, the code nearest to 546.875 ps |
+| taps | the same at the picked code | delay of each tap on both clock edges |
+| divider | the same, tap 0, coarse codes stepped every 6.25 ns | delay of each coarse code's rising and falling edges from the edge that launches it |
+| mixer | combiner, quad, filter and load; sa and sbn with 60 ps ramps through 100 ohm at w = 8, 20 and 32; tones at IF + 20 and IF + 40 MHz from the 100 ohm source | combiner offsets, A0 and phi0, filter pole |
+
+The array bench (tb/gilt_array_tb.sv) quantizes the three weights to codes,
+loads each through its own decoder under reset into its own model, and reads
+the array factor from -90 to 90 degrees. The gain bench runs the same block
+runs at the trim code that its own search picked and compares the model with
+its transistor sweep (model_agreement). Table 4 gives the model's figures at
+the three corners from the CI run of commit ecaaed9.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| null at -60 degrees below the 50-degree response (dB) | 28.7 | 30.7 | 28.2 |
+| null at 15 degrees below the 50-degree response (dB) | 33.8 | 31.7 | 33.1 |
+| trim code picked by the block search | 2 | 5 | 4 |
+| span of the picked code (ps) | 564.1 | 546.7 | 563.6 |
+| pulse width offset at w = 32 (ps) | -55.6 | -69.5 | -45.7 |
+| filter pole (MHz) | 107.5 | 87.1 | 132.4 |
+| model_agreement, worst width (dB) | 0.055 | 0.187 | 0.105 |
+| CPU of the model bench (min) | 1.24 | 1.23 | 1.36 |
+
+The decoder bench (tb/gilt_decoder_tb.sv) drives every (p, w) pair through
+the decoder and an ideal-timing model and checks the edge codes against its
+own mapping and the model's width and centre against 78.125 w and
+78.125 (p + (w mod 2)/2) ps, 24,512 checks in all. The reset test holds the
+decoder's own reset with unknown and toggling inputs and checks every output
+bit after the reset and after the first clocks. The stock flow
+(flow/gilt_decoder.tcl) takes the decoder to a routed layout on sky130hd at a
+10 ns clock, with the slow corner at ss, -40 C and 1.60 V (slower than ss at
+100 C at that supply) and the fast corner at ff, -40 C and 1.95 V, and a 5%
+derate.
+
+Two planted faults come with these parts. Swapping the divider's phase wires
+3 and 4 (tests/faults/divider_phase_swap.patch) must fail model_nulls, and a
+decoder without the complement offset of 4
+(tests/faults/decoder_offset_dropped.patch) must fail decoder_bench. In the
+CI run the first brought the weaker null to 0.65 to 0.68 dB at the three
+corners and the second failed 12224 of the decoder bench's checks.
+
+At ss_cold the model reads the gain above the transistor sweep by 0.06 to
+0.16 dB at widths 8 to 15, 0.15 to 0.19 dB at 16 to 23 and 0.02 to 0.04 dB
+at 24 to 32. The sweep steps these widths in the first, second and later
+windows of each run after its reset, so the difference follows the window
+more than the width; its cause in the channel's sweep was not examined.
+
+## 7 Power-up
 
 `make powerup` ramps vdd from 0 V to its final value in 1 us with the clock
 and the code words running, releases rst_n 3 us after the ramp and compares
 the LO at (p, w) = (21, 20) with a run that starts from an operating point at
 full supply and releases rst_n on the same clock count modulo four. A divider
 that started a clock late would move the width by 16 codes and the phase by
-16 LSB. Table 4 gives the run of the schematics of commit acf0817, with
+16 LSB. Table 5 gives the run of the schematics of commit acf0817, with
 the span DAC's unit-copy diodes and 1.1 um vbn units (`signoff sim` with
 `sim/powerup.toml`, 50 ps step ceiling).
 
@@ -203,7 +320,7 @@ the span DAC's unit-copy diodes and 1.1 um vbn units (`signoff sim` with
 Neither corner slipped. The run lies outside CI because it simulates 4 us of
 the whole channel.
 
-## 7 Layout of the repository
+## 8 Layout of the repository
 
 The table lists where each part lives.
 
@@ -212,7 +329,10 @@ The table lists where each part lives.
 | `xschem/` | leaf blocks as xschem schematics, with the reason for each size beside the device |
 | `spice/` | hand-written levels above the leaves: `gilt_edge_path`, `gilt_channel` |
 | `layout/` | Magic scripts of the drawn cells and the script of their pictures |
-| `benches/` | sign-off benches (ngspice decks and Tcl commands, the drawn blocks' decks in `benches/core/`) and the measurement library `benches/lib/` |
+| `rtl/` | the decoder (synthesisable SystemVerilog) and the real-number channel model |
+| `tb/` | Icarus benches of the array, the model's gain sweep, the decoder and its reset |
+| `flow/` | the decoder's stock-flow configuration, constraints and bench script |
+| `benches/` | sign-off benches (ngspice decks and Tcl commands, the drawn blocks' decks in `benches/core/`), the measurement library and the model's block runs in `benches/lib/` |
 | `sim/` | block characterisation scripts, the span-need table, the reset capture margin, the output filter comparison, the crossing and power-up configurations, outside CI |
 | `tests/` | tcltest tests of the measurement code and the runner, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | sign-off configurations of the channel and the drawn core, the copy of the locked limits, the pending list |
