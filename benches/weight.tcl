@@ -40,9 +40,9 @@ foreach run $runs setting $settings {
     set record [bench::run_case session $run $options]
     set times [gilt::column $record time]
     set out [gilt::difference $record v(out_p) v(out_n)]
+    set source [gilt::difference $record v($source_p) v($source_n)]
     set t1 [expr {$first + $window}]
-    lassign [gilt::transfers $times $out $output $tone $first $t1 \
-                 [gilt::difference $record v($source_p) v($source_n)] [gilt::difference $record v(if_p) v(if_n)]] \
+    lassign [gilt::transfers $times $out $output $tone $first $t1 $source [gilt::difference $record v(if_p) v(if_n)]] \
         from_source from_pins
     lappend gains $from_source
     lappend pin_gains $from_pins
@@ -52,7 +52,7 @@ foreach run $runs setting $settings {
 
     # IF straight through the quad at w = 8, where the LO's mean is largest
     if {[lindex $setting 1] == 8} {
-        lassign [gilt::transfers $times $out $tone $tone $first $t1 [gilt::difference $record v($source_p) v($source_n)]] through
+        lassign [gilt::transfers $times $out $tone $tone $first $t1 $source] through
         set feedthrough [expr {20 * log10([gilt::cabs $through])}]
     }
 }
