@@ -13,4 +13,4 @@ set unknown [model::reset_bench [pwd] $dir]
 if {$failures || $unknown} { bench::note "failed checks are listed in the logs under $dir" }
 bench::figure failures $failures
 bench::figure unknown_outputs $unknown
-bench::figure cpu_seconds [model::cpu_seconds]
+bench::figure cpu_seconds [bench::process_cpu [pid] 1]

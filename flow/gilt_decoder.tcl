@@ -9,6 +9,8 @@ namespace eval flow {
     variable corners  {slow fast}
 }
 
+source [file join $flow::root benches lib channel.tcl]
+
 proc flow::read_text {path} {
     if {![file isfile $path]} { error "$path is missing" }
     set channel [open $path]
@@ -179,11 +181,8 @@ proc flow::run {} {
         puts "$name = [dict get $figures $name]"
     }
 
-    # CPU of the finished make and every tool below it (cutime and cstime)
-    set stat [open /proc/[pid]/stat]
-    set fields [split [lindex [split [read $stat] )] end]]
-    close $stat
-    puts [format "cpu_seconds = %.2f" [expr {([lindex $fields 14] + [lindex $fields 15]) / 100.0}]]
+    # CPU of the finished make and every tool below it
+    puts [format "cpu_seconds = %.2f" [bench::process_cpu [pid] 1]]
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {

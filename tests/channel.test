@@ -87,6 +87,19 @@ test cpu-seconds-busy-child {a child that computes for a while shows its CPU tim
     list [expr {$used >= 0.4 && $used < 0.6}] [expr {$rest < 0.1}]
 } -result {1 1}
 
+test process-cpu-finished-children {a finished child's CPU time counts among the children, not the parent's own} -body {
+    set f [file tempfile script busy.tcl]
+    puts $f {set ticks 0; while {$ticks < 40} {set f [open /proc/self/stat]; set x [split [lindex [split [read $f] )] end]]; close $f; set ticks [expr {[lindex $x 12] + [lindex $x 13]}]}}
+    close $f
+    set own [bench::process_cpu [pid]]
+    set before [bench::process_cpu [pid] 1]
+    exec [info nameofexecutable] $script
+    set children [expr {[bench::process_cpu [pid] 1] - $before}]
+    set own [expr {[bench::process_cpu [pid]] - $own}]
+    file delete $script
+    list [expr {$children >= 0.4 && $children < 0.6}] [expr {$own < 0.2}]
+} -result {1 1}
+
 test cpu-seconds-no-process {a session without a simulator fails} -body {
     bench::cpu_seconds [dict create]
 } -returnCodes error -match glob -result {*not known*}

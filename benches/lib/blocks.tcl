@@ -82,20 +82,6 @@ proc blocks::path_deck {context} {
     return [join $lines \n]
 }
 
-proc blocks::run {sessionVar prefix params stop saves} {
-    upvar 1 $sessionVar session
-    foreach name [dict keys $params] { bench::send session "alterparam $name=[dict get $params $name]" }
-    bench::send session "reset"
-    bench::send session "tran 1p [format %.12g $stop] 0 [format %.6g $bench::step_ceiling]"
-    bench::send session "rusage time totiter traniter tranpoints"
-    set index [dict get $session runs]
-    dict incr session runs
-    set path [file join [dict get $session dir] $prefix$index.txt]
-    file delete $path
-    bench::send session "wrdata $path [join $saves { }]"
-    return [gilt::read_record $path]
-}
-
 # Delays from the clk edges to the line's matching edges, one per tap step.
 # The line is longer than a clock at slow corners, so an output edge is read
 # late in its step, where its edge passed the tap mux after the code changed,
@@ -184,7 +170,8 @@ proc blocks::taps_at {sessionVar vdd trim} {
     variable lead
     variable search_step
     set params [dict merge [trim_params $trim] [dict create tap_step $search_step coarse_step 1]]
-    set record [run session path $params [expr {$lead + 8 * $search_step}] {v(clk) v(dclk_p)}]
+    set record [bench::transient session $params [expr {$lead + 8 * $search_step}] $bench::step_ceiling \
+                    {v(clk) v(dclk_p)} path]
     set times [gilt::column $record time]
     set clk [gilt::column $record v(clk)]
     set dclk [gilt::column $record v(dclk_p)]
@@ -200,7 +187,8 @@ proc blocks::phases_at {sessionVar vdd trim} {
     variable lead
     variable full_step
     set params [dict merge [trim_params $trim] [dict create tap_step 1 coarse_step $full_step]]
-    set record [run session path $params [expr {$lead + 8 * $full_step}] {v(dclk_p) v(phase)}]
+    set record [bench::transient session $params [expr {$lead + 8 * $full_step}] $bench::step_ceiling \
+                    {v(dclk_p) v(phase)} path]
     set times [gilt::column $record time]
     lassign [phase_delays $times [gilt::column $record v(dclk_p)] [gilt::column $record v(phase)] \
                  [expr {$vdd / 2.0}] $full_step] rises falls
@@ -300,7 +288,7 @@ proc blocks::mixer_deck {context} {
     }
     lappend lines ".save v(sa) v(sbn) v(lo_p) v(lo_n) v(out_p) v(out_n) v($np) v($nn)"
     lappend lines ".end"
-    return [list [join $lines \n] $edges [list v($np) v($nn)]]
+    return [list [join $lines \n] [list v($np) v($nn)]]
 }
 
 # Pulse edges of lo_p - lo_n against sa and sbn, and the transfer from the
@@ -315,11 +303,11 @@ proc blocks::mixer {context} {
     variable window
     set vdd [dict get $context vdd]
     set level [expr {$vdd / 2.0}]
-    lassign [mixer_deck $context] text edges source
+    lassign [mixer_deck $context] text source
     set session [bench::open_session $context mixer $text]
     set segment [expr {$settle + $window}]
-    set record [run session mixer {} [expr {$lead + [llength $widths] * $segment}] \
-                    [list v(sa) v(sbn) v(lo_p) v(lo_n) v(out_p) v(out_n) {*}$source]]
+    set record [bench::transient session {} [expr {$lead + [llength $widths] * $segment}] $bench::step_ceiling \
+                    [list v(sa) v(sbn) v(lo_p) v(lo_n) v(out_p) v(out_n) {*}$source] mixer]
     bench::close_session session
 
     set times [gilt::column $record time]
@@ -364,9 +352,10 @@ proc blocks::mixer_parameters {mixer} {
     set pi [expr {acos(-1.0)}]
     set period_ps [expr {$blocks::period * 1e12}]
     lassign $outputs f_low f_high
+    # w = 32 has its own combiner offsets and sits on the flat top of the law
+    set below [lsearch -all -inline -not -exact $widths 32]
     set ratios {}
-    foreach w $widths {
-        if {$w == 32} continue
+    foreach w $below {
         lassign [dict get $mixer $w gains] low high
         lappend ratios [expr {[gilt::cabs $high] / [gilt::cabs $low]}]
     }
@@ -378,8 +367,7 @@ proc blocks::mixer_parameters {mixer} {
     set den 0.0
     set re 0.0
     set im 0.0
-    foreach w $widths {
-        if {$w == 32} continue
+    foreach w $below {
         set pulse [dict get $mixer $w]
         set s [expr {sin($pi * [dict get $pulse width] / $period_ps)}]
         foreach gain [dict get $pulse gains] f $outputs {
@@ -391,8 +379,8 @@ proc blocks::mixer_parameters {mixer} {
             set im [expr {$im + sin($angle)}]
         }
     }
-    set rises [lmap w $widths { if {$w == 32} continue; dict get $mixer $w rise }]
-    set falls [lmap w $widths { if {$w == 32} continue; dict get $mixer $w fall }]
+    set rises [lmap w $below { dict get $mixer $w rise }]
+    set falls [lmap w $below { dict get $mixer $w fall }]
     return [dict create \
         combiner_rise_ps [expr {[tcl::mathop::+ {*}$rises] / [llength $rises]}] \
         combiner_fall_ps [expr {[tcl::mathop::+ {*}$falls] / [llength $falls]}] \

@@ -303,34 +303,48 @@ proc bench::send {sessionVar command} {
     error "ngspice ended during '$command' (log [dict get $session dir])"
 }
 
-# Runs one case from its own operating point and returns its record.
-proc bench::run_case {sessionVar run options} {
+# One transient from its own operating point with the given parameters; its
+# record is written as PREFIX<count>.txt in the session's folder and returned.
+proc bench::transient {sessionVar params stop tmax saves prefix} {
     upvar 1 $sessionVar session
-    set params [run_params $run [dict get $options nsteps]]
     foreach name [dict keys $params] { send session "alterparam $name=[dict get $params $name]" }
     send session "reset"
-    set tmax [expr {[dict exists $options tmax] ? [dict get $options tmax] : $bench::step_ceiling}]
-    set stop [expr {[dict exists $run stop] ? [dict get $run stop] : [dict get $options stop]}]
     send session "tran 1p [format %.12g $stop] 0 [format %.6g $tmax]"
     # time points and iterations go to the log, a measure of cost that does
     # not depend on the machine's load
     send session "rusage time totiter traniter tranpoints"
     set index [dict get $session runs]
     dict incr session runs
-    set path [file join [dict get $session dir] run$index.txt]
+    set path [file join [dict get $session dir] $prefix$index.txt]
     file delete $path
-    send session "wrdata $path [join [dict get $options saves] { }]"
+    send session "wrdata $path [join $saves { }]"
     return [gilt::read_record $path]
 }
 
-# CPU seconds of the simulator so far, from the kernel's account of its
-# process; the wall time of a run depends on what else the machine runs.
-proc bench::cpu_seconds {session} {
-    set stat [open /proc/[pid [dict get $session pipe]]/stat]
+# Runs one case from its own operating point and returns its record.
+proc bench::run_case {sessionVar run options} {
+    upvar 1 $sessionVar session
+    set tmax [expr {[dict exists $options tmax] ? [dict get $options tmax] : $bench::step_ceiling}]
+    set stop [expr {[dict exists $run stop] ? [dict get $run stop] : [dict get $options stop]}]
+    return [transient session [run_params $run [dict get $options nsteps]] $stop $tmax \
+                [dict get $options saves] run]
+}
+
+# CPU seconds from the kernel's account of a process: its own (utime and
+# stime, fields 14 and 15 of the stat line) or, with children set, those of
+# its finished children (cutime and cstime, fields 16 and 17), in clock ticks.
+proc bench::process_cpu {process {children 0}} {
+    set stat [open /proc/$process/stat]
     set fields [split [lindex [split [read $stat] )] end]]
     close $stat
-    # utime and stime, fields 14 and 15 of the line, in clock ticks
-    return [expr {([lindex $fields 12] + [lindex $fields 13]) / 100.0}]
+    set first [expr {$children ? 14 : 12}]
+    return [expr {([lindex $fields $first] + [lindex $fields [expr {$first + 1}]]) / 100.0}]
+}
+
+# CPU seconds of the simulator so far; the wall time of a run depends on
+# what else the machine runs.
+proc bench::cpu_seconds {session} {
+    return [process_cpu [pid [dict get $session pipe]]]
 }
 
 # Ends the session; returns its wall time and leaves the simulator's CPU

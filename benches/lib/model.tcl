@@ -116,15 +116,6 @@ proc model::figure {output name} {
     return $value
 }
 
-# CPU seconds of every finished child of this process, from the kernel's
-# account (cutime and cstime, fields 16 and 17 of the stat line).
-proc model::cpu_seconds {} {
-    set stat [open /proc/[pid]/stat]
-    set fields [split [lindex [split [read $stat] )] end]]
-    close $stat
-    return [expr {([lindex $fields 14] + [lindex $fields 15]) / 100.0}]
-}
-
 # -----------------------------------------------------------------------------
 # Benches
 # -----------------------------------------------------------------------------
