@@ -137,8 +137,9 @@ Table 5 gives every row of the specification at the three corners, with its
 limit, its view and the bench that made it, followed by the picked trim code
 and two reported figures. Every figure is from the CI run of commit ecaaed9
 (``.ci/run`` on a clean clone with an empty HOME, ``signoff run
-signoff/gilt_null.toml``), which ended SIGNOFF PASS for the channel. Figures
-in parentheses are measured at corners where the row does not apply.
+signoff/gilt_null.toml``), which ended SIGNOFF PASS for the channel. The CI
+run of commit 0a24b56 gave the same figure for every row. Figures in
+parentheses are measured at corners where the row does not apply.
 
 .. table:: Table 5 Channel characteristics
 

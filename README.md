@@ -27,7 +27,8 @@ nulls of a three-element array.
 
 Table 1 gives the figures of the specification's rows at the three corners,
 from the CI run of commit ecaaed9 (`.ci/run` on a clean clone with an empty
-HOME), which ended SIGNOFF PASS for the channel (`signoff run
+HOME), which ended SIGNOFF PASS for the channel; the CI run of commit 0a24b56
+gave the same figure for every row (`signoff run
 signoff/gilt_null.toml`), by the bench in the last column. The transistor
 figures are from the schematic netlists. The specification judges the two
 phase rows on the extracted core, but the drawn delay line and span DAC are
@@ -163,37 +164,43 @@ open findings of the design review.
 `.ci/run` installs the Debian packages it uses, checks that the kit and the
 tools are present, and calls `make check`.
 
-Table 2 gives the CPU time of each bench in the CI run of commit ecaaed9
-(the cpu_seconds figure of each run, summed: the simulator's own CPU for the
-channel and block runs, Icarus for the decoder, the whole stock flow for the
-flow bench). The run took 31.4 minutes (1883 s) on 8 cores, with 213
-CPU-minutes of user time in all. A `make sim` run at the lowest priority
-shared the machine for its last minutes.
+Table 2 gives the CPU time of each bench in the two CI runs of this work on
+one 8-core machine (the cpu_seconds figure of each run, summed: the
+simulator's own CPU for the channel and block runs, Icarus for the decoder,
+the whole stock flow for the flow bench). The run of commit ecaaed9 took 31.4
+minutes (1883 s) with 213 CPU-minutes of user time in all, while a `make sim`
+run at the lowest priority shared the machine for its last minutes. The run
+of commit 0a24b56, which adds refactors of the benches and their library
+(one transient helper, one CPU reader) and documents, took 39.1 minutes (2343 s)
+with 262 CPU-minutes on an otherwise idle machine. Every row's figure was
+the same in both runs.
 
-| Bench | Runs | CPU (min) | CPU a run (min) |
-|---|---|---|---|
-| phase | 23 | 132.5 | 5.76 |
-| phase_untrimmed | 3 | 16.4 | 5.46 |
-| gain, channel sweep and the model's block runs | 3 | 30.9 | 10.3 (0.75 of it block runs) |
-| weight | 3 | 11.3 | 3.76 |
-| iip3 | 3 | 12.0 | 4.00 |
-| model | 3 | 3.8 | 1.27 |
-| flow | 1 | 1.7 | 1.68 |
-| decoder | 1 | 0.01 | 0.01 |
-| planted faults of the channel (model and start-up at three corners, decoder) | 7 | about 3.6 | |
-| startup, stability, drawn core (DRC, LVS, extraction, rows and fault), tests | | about 1 | |
-| total, user time of the whole run | | 213 | |
+| Bench | Runs | CPU (min), ecaaed9 | CPU (min), 0a24b56 | CPU a run (min), 0a24b56 |
+|---|---|---|---|---|
+| phase | 23 | 132.5 | 143.4 | 6.23 |
+| phase_untrimmed | 3 | 16.4 | 22.5 | 7.48 |
+| gain, channel sweep and the model's block runs | 3 | 30.9 | 47.0 | 15.7 (0.97 of it block runs) |
+| weight | 3 | 11.3 | 16.6 | 5.54 |
+| iip3 | 3 | 12.0 | 18.7 | 6.22 |
+| model | 3 | 3.8 | 5.4 | 1.79 |
+| flow | 1 | 1.7 | 2.1 | 2.07 |
+| decoder | 1 | 0.01 | 0.01 | 0.01 |
+| planted faults of the channel (model and start-up at three corners, decoder) | 7 | about 3.6 | about 4.9 | |
+| startup, stability, drawn core (DRC, LVS, extraction, rows and fault), tests | | about 1 | about 1 | |
+| total, user time of the whole run | | 213 | 262 | |
 
-The model, decoder, flow and their faults take 9.0 CPU-minutes together, and
-11.2 with the gain bench's block runs. The
-whole run is within the budget of 400 CPU-minutes, but the same benches took
-14.3 CPU-minutes a phase run and 522 and 563 CPU-minutes in all in the CI
-runs of commits cd495f3 and b4154b0 on the machines of those runs, so the figure
-depends on the machine, and the extracted core is not yet in the channel's
-benches. On a machine with 2 cores this run would take about 110 minutes
-against CI's limit of 120. `signoff/pending` keeps the CPU budget open
-(cpu_budget) until the extracted core is in and the specification's aim of
-30 minutes on 8 cores is reached.
+The model, decoder, flow and their faults take 9.0 and 12.3 CPU-minutes
+together in the two runs, and 11.2 and 15.2 with the gain bench's block runs.
+The same benches on one machine took up to 1.5 times as much CPU in one run
+as in the other, and 14.3 CPU-minutes a phase run and 522 and 563
+CPU-minutes in all in the CI runs of commits cd495f3 and b4154b0 on the
+machines of those runs, so the figure depends on the machine and its load.
+The whole run is within the budget of 400 CPU-minutes in both runs here, but
+the extracted core is not yet in the channel's benches. On a machine with 2
+cores the run of 0a24b56 would take about 135 minutes against CI's limit of
+120. `signoff/pending` keeps the CPU budget open (cpu_budget) until the
+extracted core is in, the run fits a 2-core machine and the specification's
+aim of 30 minutes on 8 cores is reached.
 
 ## 5 Drawn core
 
