@@ -171,15 +171,14 @@ parentheses are measured at corners where the row does not apply.
    =========================  ========================  ================  ============  =======  ================  ===============
 
 The specification asks for the three phase rows on the extracted core. Their
-figures are from the schematics of the delay line and span DAC, because the
-drawn cells are signed off on their own (section 4.2) but are not yet
-simulated in the channel. The gain law (gain_sine) and the weighting error
-are read against the source voltage behind the 100 ohm source, because the
-array sums the antennas' signals and the quad's loading of its source is part
-of each weight. Read against the if pins, the same runs give 0.0189, 0.0233
-and 0.0161 A for the gain law and 0.025, 0.039 and 0.020 A for the weights at
-tt, ss_cold and ff_hot. The conversion gain is read from the if pins, as its
-row says.
+figures are from the schematics of the delay line and span DAC. The drawn
+cells as they stand fail phase_dnl at ss_cold (section 4.2). The gain law
+(gain_sine) and the weighting error are read against the source voltage
+behind the 100 ohm source, because the array sums the antennas' signals and
+the quad's loading of its source is part of each weight. Read against the
+if pins, the same runs give 0.0189, 0.0233 and 0.0161 A for the gain law and
+0.025, 0.039 and 0.020 A for the weights at tt, ss_cold and ff_hot. The
+conversion gain is read from the if pins, as its row says.
 
 The mismatch row is the worst of 20 samples at tt. The samples picked trim
 codes 1 (four samples), 2 (eight), 3 (six) and 4 (two), and the three worst
@@ -224,6 +223,17 @@ trim_reach_fast is unmet at every corner, because the extracted line is 35 to
 39% slower than its schematic (``sim/line_char.tcl`` on both netlists, design
 failure log, section 5.2) and the DAC's base units are not yet re-centred
 for it.
+
+The drawn cells are not yet in the channel's sign-off configuration, and as
+they stand they fail the channel. In the channel with the extracted line and
+DAC and every other block from its schematic, trim code 7, the end of the
+range, still spans too long at ss_cold. phase_dnl fails there, and the
+example array's weaker null (section 9) falls below 20 dB at ss_cold. Both
+rows are therefore unmet on the drawn core, and Table 5 gives them from the
+schematic and the model. At trim code 0 the extracted line slips a divider at
+tt and at ss_cold when one edge takes tap 0 and the other tap 7, so the two
+dividers leave reset a clock apart. The mismatch and untrimmed phase rows
+have not been run on the drawn cells.
 
 5. Typical curves
 =================
@@ -350,7 +360,9 @@ near -18 degrees (Figure 3). The null figure is the weaker of the two nulls
 below the response at 50 degrees. It is 28.7 dB at tt,
 30.7 dB at ss_cold and 28.2 dB at ff_hot
 (model bench, model, run ecaaed9), against a limit of 20 dB and a
-stretch goal of 26 dB. The model bench measures each corner's tap delays,
+stretch goal of 26 dB. The model's parameters come from schematic block
+runs. With the drawn core as it stands the weaker null falls below 20 dB at
+ss_cold (section 4.2). The model bench measures each corner's tap delays,
 coarse phase offsets and the response of the combiner, quad and filter in
 block runs, writes them as the model's parameters and runs the array in
 Icarus Verilog. Two of the three weights are at w = 32, where both NAND

@@ -33,10 +33,13 @@ signoff/gilt_null.toml`), by the bench in the last column. The transistor
 figures are from the schematic netlists. The specification judges the two
 phase rows on the extracted core, but the drawn delay line and span DAC are
 signed off on their own and not yet given to the channel's configuration
-(section 5 and the layout row of `signoff/pending`), so these two rows are
-met on the schematic only. The model rows use the model's parameters from
-block runs on the same schematics. Figures in parentheses are measured at
-corners where the row does not apply.
+(section 5), so these two figures are the schematic's. The drawn core as it
+stands fails phase_dnl at ss_cold, and the example array's weaker null falls
+below 20 dB at ss_cold, because trim code 7 still spans too long, so both
+rows are unmet on the drawn core (gilt-null channel datasheet, section 4.2,
+and the layout row of `signoff/pending`). The model rows use the model's
+parameters from block runs on the same schematics. Figures in parentheses
+are measured at corners where the row does not apply.
 
 | Row | Limit | tt | ss_cold | ff_hot | View | Bench |
 |---|---|---|---|---|---|---|
