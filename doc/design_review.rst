@@ -353,10 +353,10 @@ table gives each finding and its present state. Open findings are listed in
        at least 224 ps early and 331 ps late at all eight points. On the
        extracted line with 1.2 um vbn units, which picks code 7 everywhere,
        the late side fails at ss_cold (-45.9 ps), ss_hot_lv (-26.0 ps) and
-       ff_hot_rhigh (-23.8 ps). With the present 1.1 um units the extracted line slips
-       a divider at trim code 0 at tt and ss_cold with the tap extremes. The
-       release must be retimed through a replica of d0, or d0 shortened,
-       before the layout is given to the channel.
+       ff_hot_rhigh (-23.8 ps). With the present 1.1 um units the
+       extracted line slips a divider at trim code 0 at tt and ss_cold with
+       the tap extremes. The release must be retimed through a replica of
+       d0, or d0 shortened, before the layout is given to the channel.
      - capture margin run (schematic and extracted line)
    * - C8
      - The test runner passed when a test file failed to load, and several

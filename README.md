@@ -167,43 +167,46 @@ open findings of the design review.
 `.ci/run` installs the Debian packages it uses, checks that the kit and the
 tools are present, and calls `make check`.
 
-Table 2 gives the CPU time of each bench in the two CI runs of this work on
-one 8-core machine (the cpu_seconds figure of each run, summed: the
-simulator's own CPU for the channel and block runs, Icarus for the decoder,
-the whole stock flow for the flow bench). The run of commit ecaaed9 took 31.4
-minutes (1883 s) with 213 CPU-minutes of user time in all, while a `make sim`
-run at the lowest priority shared the machine for its last minutes. The run
-of commit 0a24b56, which adds refactors of the benches and their library
-(one transient helper, one CPU reader) and documents, took 39.1 minutes (2343 s)
-with 262 CPU-minutes on an otherwise idle machine. Every row's figure was
-the same in both runs.
+Table 2 gives the CPU time of each bench in three CI runs, each on an
+8-core machine (the cpu_seconds figure of each run, summed: the simulator's
+own CPU for the channel and block runs, Icarus for the decoder, the whole
+stock flow for the flow bench). The run of commit ecaaed9 took 31.4 minutes
+(1883 s) with 213 CPU-minutes of user time in all, while a `make sim` run at
+the lowest priority shared the machine for its last minutes. The run of
+commit 0a24b56, which adds refactors of the benches and their library (one
+transient helper, one CPU reader) and documents, took 39.1 minutes (2343 s)
+with 262 CPU-minutes on an otherwise idle machine. The run of commit
+d3e8f8f, which changes documents only, took 77.9 minutes (4675 s) with 551
+CPU-minutes on an otherwise idle machine in a later session. Every row's figure was the
+same in the three runs.
 
-| Bench | Runs | CPU (min), ecaaed9 | CPU (min), 0a24b56 | CPU a run (min), 0a24b56 |
-|---|---|---|---|---|
-| phase | 23 | 132.5 | 143.4 | 6.23 |
-| phase_untrimmed | 3 | 16.4 | 22.5 | 7.48 |
-| gain, channel sweep and the model's block runs | 3 | 30.9 | 47.0 | 15.7 (0.97 of it block runs) |
-| weight | 3 | 11.3 | 16.6 | 5.54 |
-| iip3 | 3 | 12.0 | 18.7 | 6.22 |
-| model | 3 | 3.8 | 5.4 | 1.79 |
-| flow | 1 | 1.7 | 2.1 | 2.07 |
-| decoder | 1 | 0.01 | 0.01 | 0.01 |
-| planted faults of the channel (model and start-up at three corners, decoder) | 7 | about 3.6 | about 4.9 | |
-| startup, stability, drawn core (DRC, LVS, extraction, rows and fault), tests | | about 1 | about 1 | |
-| total, user time of the whole run | | 213 | 262 | |
+| Bench | Runs | CPU (min), ecaaed9 | CPU (min), 0a24b56 | CPU (min), d3e8f8f | CPU a run (min), 0a24b56 | CPU a run (min), d3e8f8f |
+|---|---|---|---|---|---|---|
+| phase | 23 | 132.5 | 143.4 | 355.2 | 6.23 | 15.44 |
+| phase_untrimmed | 3 | 16.4 | 22.5 | 42.4 | 7.48 | 14.14 |
+| gain, channel sweep and the model's block runs | 3 | 30.9 | 47.0 | 73.2 | 15.7 (0.97 of it block runs) | 24.4 (1.40 of it block runs) |
+| weight | 3 | 11.3 | 16.6 | 26.4 | 5.54 | 8.79 |
+| iip3 | 3 | 12.0 | 18.7 | 31.0 | 6.22 | 10.35 |
+| model | 3 | 3.8 | 5.4 | 10.5 | 1.79 | 3.48 |
+| flow | 1 | 1.7 | 2.1 | 3.4 | 2.07 | 3.40 |
+| decoder | 1 | 0.01 | 0.01 | 0.01 | 0.01 | 0.01 |
+| planted faults of the channel (model and start-up at three corners, decoder) | 7 | about 3.6 | about 4.9 | about 7.1 | | |
+| startup, stability, drawn core (DRC, LVS, extraction, rows and fault), tests | | about 1 | about 1 | about 2 | | |
+| total, user time of the whole run | | 213 | 262 | 551 | | |
 
-The model, decoder, flow and their faults take 9.0 and 12.3 CPU-minutes
-together in the two runs, and 11.2 and 15.2 with the gain bench's block runs.
-The same benches on one machine took up to 1.5 times as much CPU in one run
-as in the other, and 14.3 CPU-minutes a phase run and 522 and 563
-CPU-minutes in all in the CI runs of commits cd495f3 and b4154b0 on the
-machines of those runs, so the figure depends on the machine and its load.
-The whole run is within the budget of 400 CPU-minutes in both runs here, but
+The model, decoder, flow and their faults take 9.0, 12.3 and 20.9
+CPU-minutes together in the three runs, and 11.2, 15.2 and 25.1 with the gain
+bench's block runs. The same benches took up to 2.5 times as much CPU in one
+run as in another (phase, 15.44 against 6.23 CPU-minutes a run), and 522 and
+563 CPU-minutes in all in the CI runs of commits cd495f3 and b4154b0, so the
+figure depends on the machine and its load. The runs of ecaaed9 and 0a24b56
+are within the budget of 400 CPU-minutes and the run of d3e8f8f is not, and
 the extracted core is not yet in the channel's benches. On a machine with 2
-cores the run of 0a24b56 would take about 135 minutes against CI's limit of
-120. `signoff/pending` keeps the CPU budget open (cpu_budget) until the
-extracted core is in, the run fits a 2-core machine and the specification's
-aim of 30 minutes on 8 cores is reached.
+cores the run of 0a24b56 would take about 135 minutes and that of d3e8f8f
+at least 276 minutes, against CI's limit of 120. `signoff/pending` keeps the
+CPU budget open (cpu_budget) until the extracted core is in, the run fits a
+2-core machine and the specification's aim of 30 minutes on 8 cores is
+reached.
 
 ## 5 Drawn core
 
